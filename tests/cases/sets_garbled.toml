@@ -1,0 +1,5 @@
+kit = "sky130A"
+
+[[cell]
+name = "pnp_broken"
+generator = "pnp_array"

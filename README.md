@@ -1,0 +1,36 @@
+# gwaith-cells
+
+gwaith-cells is a library of SKY130 layout primitives drawn in Python on klayout.db, and a trimmed low-noise bandgap reference with four PTAT bias outputs built from them. Each generator takes its parameters and returns the layout, a SPICE subcircuit written from the same parameters and a pin table. The library is checked by `signoff run` on the kit's DRC, Magic extraction and netgen LVS, and every figure of the specification is measured on the extracted netlist at every corner.
+
+## Set-up and test
+
+On a fresh machine two commands do all the work:
+
+```
+make        # virtual environment, the package, every layout, netlist and pin table into build/cells
+make test   # pytest, then signoff run on every configuration in signoff/
+```
+
+`make test` needs `signoff`, the project's sign-off command, on PATH, together with Magic, netgen, KLayout, ngspice and the sky130A PDK under PDK_ROOT. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints at the end.
+
+Every Python package that the project imports (klayout, numpy, scipy, pytest, spicelib) is served by PyPI and is installed into `.venv` by `make`.
+
+## Cells
+
+| generator | cells signed off | ports |
+|---|---|---|
+| PNP array, pnp_05v5 at 1:8 in 3x3 common centroid | pnp_e340, pnp_e340_wide, pnp_e340_b100 | E1 (centre emitter), E8 (eight outer emitters), B, VSS |
+| p-tap ring | ptap_5x5_w041, ptap_20x10_w060, ptap_40x40_w100 | VSS |
+| n-well ring | nwell_5x5_w084, nwell_10x20_w120, nwell_30x30_w200 | NW |
+
+The parameter sets are in `gwaith_cells/cellsets.toml`. The design notes are in `doc/design_notes.rst` and the table of the design review is in `doc/design_review.rst`.
+
+## Folders
+
+| folder | contents |
+|---|---|
+| gwaith_cells/ | rule values, generators, netlist and pin writers |
+| benches/ | ngspice decks for signoff and characterisation |
+| signoff/ | configurations, the locked limits, pending |
+| doc/ | design notes and the design review table |
+| tests/ | pytest, cases/ (own inputs), fixtures/ (taken from elsewhere), faults/ (patches) |
