@@ -1,0 +1,127 @@
+Design notes
+============
+
+PNP array
+---------
+
+The PNP array places nine pnp_05v5 units in a 3x3 grid. The centre unit is the single device (E1) and the eight outer units are joined on met1 into E8, so the centroid of E8 falls exactly on E1. All bases share one n-well. The base contact is an n-tap mesh: lines between the units on li1, and an outer base ring carried up to met1. The emitter straps of E8 cross the inner mesh lines on met1, and both emitters leave the array on met2. A p-tap collector ring on met1 encloses the well and is the VSS port.
+
+The geometry is drawn from the rule values in ``gwaith_cells/tech.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value (µm)
+     - from
+   * - emitter to base tap
+     - 0.35
+     - difftap.3 and both implant enclosures (psd.5a, nsd.5a), rounded up
+   * - base line and ring width
+     - 0.41 (parameter, minimum)
+     - licon.1 + 2 licon.7
+   * - n-well beyond the base ring
+     - 0.18
+     - difftap.10
+   * - collector ring from the n-well
+     - 0.13
+     - difftap.11
+   * - pitch (3.40 emitter, 0.41 base)
+     - 4.51
+     - emitter + 2 x 0.35 + base width
+
+Probe
+~~~~~
+
+Before the array was drawn, one device of each emitter size (``pnp_unit``, its own base and collector rings) went through ``signoff extract``. Both extracted to the kit's subcircuits, ``sky130_fd_pr__pnp_05v5_W0p68L0p68`` and ``sky130_fd_pr__pnp_05v5_W3p40L3p40``, with the terminal order c b e, which the generator's netlist uses.
+
+Magic forms a pnp device from each connected region of n-well under the PNPID mark (82/44), with the emitter area as a1. Two versions of the 0.68 µm array were then extracted:
+
+- one PNPID mark over the whole well gave a single device, and the match against nine devices failed;
+- one PNPID mark per unit, stopping at the base taps, gave nine devices with E1 on the centre unit and E8 on the other eight, and matched.
+
+The generator therefore draws one mark per unit. The probe cells were built under build/probe and are not kept.
+
+pnp_ratio
+~~~~~~~~~
+
+``benches/pnp.sp`` feeds equal currents into E1 and E8 from a supply rail, sweeps them from 1 to 4 µA in 0.25 µA steps and prints, for each array, the value of ΔV_EB / (kT/q) that lies furthest from ln 8 over the sweep. The table gives the figures of ``signoff run signoff/primitives.toml`` (extracted netlists) and of ``signoff sim signoff/primitives.toml pnp --schematic`` at each corner. The three 3.40 µm cells give the same figure to five digits, because the wiring adds only capacitance at DC.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - extracted
+     - schematic
+     - limit
+   * - tt, 27 °C
+     - 2.1087
+     - 2.1087
+     - 2.03 to 2.13
+   * - ss, -40 °C
+     - 2.1067
+     - 2.1067
+     - 2.03 to 2.13
+   * - ff, 125 °C
+     - 2.1134
+     - 2.1134
+     - 2.03 to 2.13
+
+Against the ideal ln 8 = 2.079 the figure is 1.4 % high. The worst point of the sweep is always at 4 µA, and at 1 µA the figure is already 2.104 (tt). The card's ideality factor (nf = 1.0009) accounts for only 0.002 of the 0.025 excess, and the rest was not broken down further. The 5.4 Ω emitter resistance of the card gives 22 µV at 4 µA, which is below 0.001 of kT/q, so the excess is not a wiring or series-resistance effect.
+
+The 0.68 µm array
+~~~~~~~~~~~~~~~~~
+
+The generator draws a 0.68 µm array as well, and it passes the generator's pytest cases and the extraction match of the probe, but it is not one of the signed-off cells because it misses the pnp_ratio row. Its DRC was not run. Run through the same bench by ``signoff sim`` on a configuration under build/probe, it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - at 1 µA
+     - at 4 µA
+   * - tt, 27 °C
+     - 2.192
+     - 2.294
+   * - ss, -40 °C
+     - 2.179
+     - 2.271
+   * - ff, 125 °C
+     - 2.191
+     - 2.327
+
+At 4 µA the centre unit carries 8.7 µA per µm² of emitter. The excess grows with current, which points at the card's series and high-current terms, but they were not broken down. The bandgap and the bias block therefore use 3.40 µm emitters.
+
+Guard rings
+-----------
+
+The p-tap ring and the n-well ring are drawn from their opening and ring width. Every conducting layer of a ring is one closed polygon with one hole, contacted along all four sides, which ``tests/test_rings.py`` checks on every parameter set. The n-well ring's tap is the ring width less twice difftap.10, so the narrowest n-well ring is nwell.1 (0.84 µm).
+
+signoff's analog lvs refuses a schematic that holds no device, and a guard ring has none. The six ring cells therefore stand in ``signoff/pending`` with a reason that starts with 'tool:'. In their place ``make test`` runs ``signoff extract`` on them, which matches the one port of each ring in Magic and netgen, and the geometry tests above. DRC and PEX of the rings pass in ``signoff run``.
+
+CI time
+-------
+
+Each step was measured on a clean clone under ``taskset -c 0,1``. The whole of ``.ci/run`` took 28 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time (s)
+     - contents
+   * - apt
+     - 3
+     - make, patch, rsync, python3-venv (already installed)
+   * - build
+     - 18
+     - virtual environment and pip install, then the nine cells (0.3 s)
+   * - pytest
+     - 0.5
+     - 46 cases
+   * - rings
+     - 1.4
+     - signoff extract of the six ring cells
+   * - signoff primitives
+     - 4.7
+     - drc, lvs, pex of nine cells, pnp bench at three corners
