@@ -92,6 +92,89 @@ The generator draws a 0.68 µm array as well, and it passes the generator's pyte
 
 At 4 µA the centre unit carries 8.7 µA per µm² of emitter. The excess grows with current, which points at the card's series and high-current terms, but they were not broken down. The bandgap and the bias block therefore use 3.40 µm emitters.
 
+Resistor array
+--------------
+
+The resistor array places identical res_xhigh_po segments side by side in one row, with one dummy at each end whose heads are tied to the guard ring (VSS). Each segment is a poly bar with a POLYRES body of the drawn length and a head of 2.08 µm at each end, which holds one 0.19 x 2.0 µm contact slot per column (licon.1b, licon.1c) and its li1, mcon and met1 pad. Segments of a series group are linked on met1, alternately at the bottom and at the top, and every port leaves the row on met2 across the p-tap guard ring. NPC, PSDM and URPM are drawn once over the whole row. Only the five widths that Magic extracts to a res_xhigh_po model are accepted (0.35, 0.69, 1.41, 2.85 and 5.73 µm).
+
+Magic takes the 0.08 µm contact border back from POLYRES at each end before it checks the 0.35 µm minimum of the resistor, so the shortest segment is 0.51 µm. A first string drawn at 0.50 µm failed Magic's DRC for this reason and was redrawn at 0.55 µm.
+
+The extracted netlist names only the labelled nets after the match, so inner nodes of a group cannot be probed in a bench. Every segment end of the three signed-off arrays is therefore a port.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width x length (µm)
+     - segments
+     - groups and taps
+   * - res_w069_l5_u8
+     - 0.69 x 5.0
+     - 8
+     - eight single units, the unit of the core's resistors
+   * - res_w141_l4_g3x4
+     - 1.41 x 4.0
+     - 12
+     - four groups of three, every inner node tapped
+   * - res_w069_l055_s31
+     - 0.69 x 0.55
+     - 31
+     - one string, all 30 inner nodes tapped, the output divider's string (first cut)
+
+resistor_ratio
+~~~~~~~~~~~~~~
+
+``benches/resistor.sp`` drives 2 µA from the supply through every group and prints, for every segment, its deviation from the mean of its array. The wiring resistance is extracted for these three cells (parasitics "rc"). Figures from ``signoff run signoff/primitives.toml``, in percent:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - res_w069_l5_u8
+     - res_w141_l4_g3x4
+     - res_w069_l055_s31
+   * - tt, 27 °C
+     - 0.000
+     - -0.017 to 0.009
+     - -0.008 to 0.085
+   * - ss, -40 °C
+     - 0.000
+     - -0.015 to 0.008
+     - -0.008 to 0.075
+   * - ff, 125 °C
+     - 0.000
+     - -0.020 to 0.010
+     - -0.009 to 0.101
+
+The eight single units are wired identically, so their deviation is zero. The largest deviation is at the ends of the tapped string, where the group's end ports leave from a single head and not from a link. The limit is ±0.5 %. On the schematic (``signoff sim ... res --schematic``, tt) every deviation is within ±0.0022 %, which is the resistor card's voltage coefficient at the different segment voltages.
+
+Absolute value
+~~~~~~~~~~~~~~
+
+The bench also prints the first unit of res_w069_l5_u8 (unit_ohm). The hand calculation uses the card's own equations, a sheet resistance of 2000 Ω/sq with an effective width w - 0.056 µm and length l - 0.0592 µm, and a head resistance of 188.2 Ω·µm / (w_eff + 1.41 µm) at each end. For w = 0.69 µm and l = 5.0 µm:
+
+- body: 2000 x 4.9408 / 0.634 = 15586 Ω;
+- heads: 2 x 188.2 / 2.044 = 184 Ω;
+- total 15770 Ω.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - hand (Ω)
+     - extracted, unit_ohm (Ω)
+   * - tt (2000 Ω/sq, heads x 1.0)
+     - 15770
+     - 15777
+   * - ss (2300 Ω/sq, heads x 1.125)
+     - 18131
+     - 18132
+   * - ff (1700 Ω/sq, heads x 0.875)
+     - 13409
+     - 13388
+
+The schematic gives 15770 Ω at tt, so the extracted wiring adds 7 Ω. At ff the card also narrows the poly by its polycd parameter, which the hand figure leaves out. Note that ss and ff are the signoff corners with res high and res low, and that the card gives no temperature dependence here, which the study of the resistor TC will address.
+
 Guard rings
 -----------
 

@@ -1,8 +1,8 @@
 Design review
 =============
 
-This is the project's table for the design review of the plan, with one row for every finding.
-The severity is the one the review gives.
+This is the project's table for the design review of the plan, with one row for every finding. Rows S1 to S4 hold the cases of a second reading of the plan, each entered because it held for the plan as written.
+The severity of rows L, B and O is the one the review gives, and that of rows S1 to S4, which came without one, is the project's.
 The state column names the run or test that covers a finding, or says planned.
 
 .. list-table::
@@ -99,3 +99,27 @@ The state column names the run or test that covers a finding, or says planned.
      - A1's output stage is compensated with the output gate referenced to VDD. R_F moves to 5 to 10 MΩ (pole at 160 to 320 Hz), which adds about 15 dB at 1 kHz.
      - The hand analysis of β, the poles, the margin and the 1 kHz rejection, compared with the ac bench at one point, and the psrr row at every corner.
      - planned: the hand analysis of the loop, the ac bench comparison and the psrr row; not built yet
+   * - S1, the R_F bypass may never open
+     - serious
+     - A stalled delay timer leaves the bypass closed. The startup row still passes, and .noise and .ac start from a DC point with R_F in circuit, while on the chip the filter is only the 92 kΩ tap with 100 pF (about 115 µVrms).
+     - The startup bench runs past the longest bypass delay and prints 200 unless the bypass is open and the follower and injector are off at the end.
+     - The startup row of signoff/bandgap.toml.
+     - planned: written into the bandgap:* row of signoff/pending; not built yet
+   * - S2, the bias block's start-up and current are not tested
+     - serious
+     - A dead start-up at ss -40 °C, a resistor at half its units or a wrong slope leave the mismatch row unchanged, since it compares the four outputs with each other.
+     - A bias bench ramps VDD from all zero with DIS released and checks each output against (kT/q) ln 8 / R times its mirror ratio.
+     - A bench of signoff/bias.toml at every corner and both temperature ends.
+     - planned: written into the bias:* row of signoff/pending; not built yet
+   * - S3, a bandgap settled in a wrong state passes
+     - serious
+     - The startup band is taken about the operating-point value, so a core resting at 0.4 V settles within 0.1 % and passes, and noise, psrr and supply current do not catch a dead core.
+     - The startup, noise, ac and op benches fail a run whose operating-point VREF lies outside 0.9 to 1.1 V, and startup checks its final value against the same band.
+     - The startup, noise, psrr and supply_current rows of signoff/bandgap.toml.
+     - planned: written into the bandgap:* row of signoff/pending; not built yet
+   * - S4, the TC code needs readings that a 27 °C trim does not have
+     - serious
+     - The rows trim each sample at 27 °C and 1.8 V, but the slope search fits codes 0 and 127 over temperature. With 27 °C readings alone the code follows VREF1's level, and 0.5 mV of A1 offset times 19.5 leaves about 27 ppm/°C.
+     - One trim procedure that reads only 27 °C and 1.8 V is used in the trim bench, with A1's offset budgeted for it. The slope search stays as the trim study.
+     - The tc, vref_low and vref_high rows of signoff/bandgap.toml over 40 samples, and the trim study.
+     - planned: written into the bandgap:* row of signoff/pending; not built yet

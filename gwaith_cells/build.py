@@ -4,14 +4,19 @@ import os
 import sys
 import tomllib
 
-from . import pnp, rings, tech
+from . import pnp, resistor, rings, tech
 
 GENERATORS = {
     "pnp_array": pnp.pnp_array,
-    "pnp_unit": pnp.pnp_unit,
     "ptap_ring": rings.ptap_ring,
     "nwell_ring": rings.nwell_ring,
+    "resistor_array": resistor.resistor_array,
 }
+
+# parameters that are not plain numbers
+TEXT = {"layer"}
+WHOLE_LISTS = {"groups", "taps"}
+POINT_LISTS = {"path"}
 
 
 class ParameterError(ValueError):
@@ -62,8 +67,35 @@ def check_set(entry, path="parameter set"):
         raise ParameterError(f"{path}: {name}: missing parameters {sorted(required - given)} for {generator}")
     for key in given:
         value = entry[key]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise ParameterError(f"{path}: {name}: {key} = {value!r} is not a number")
+        if key in TEXT:
+            good = isinstance(value, str)
+        elif key in WHOLE_LISTS:
+            good = isinstance(value, list) and all(_whole(item) for item in value)
+        elif key in POINT_LISTS:
+            good = isinstance(value, list) and all(
+                isinstance(point, list) and len(point) == 2 and all(_number(v) for v in point) for point in value)
+        else:
+            good = _number(value)
+        if not good:
+            raise ParameterError(f"{path}: {name}: {key} = {value!r} is not {_kind(key)}")
+
+
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool)
+
+
+def _whole(value):
+    return isinstance(value, int) and not isinstance(value, bool)
+
+
+def _kind(key):
+    if key in TEXT:
+        return "a text"
+    if key in WHOLE_LISTS:
+        return "a list of whole numbers"
+    if key in POINT_LISTS:
+        return "a list of [x, y] points"
+    return "a number"
 
 
 def generate(entry, kit):

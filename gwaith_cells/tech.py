@@ -80,6 +80,20 @@ RULES = {
     # poly
     "poly.1a": 0.15,
     "poly.2": 0.21,
+    "poly.9": 0.48,       # poly resistor to diffusion or unrelated poly
+    # precision poly resistor
+    "P+poly.1a": 0.35,    # precision resistor width and length, as Magic checks it
+    "licon.1b": 0.19,     # resistor contact width
+    "licon.1c": 2.0,      # resistor contact length
+    "licon.2b": 0.35,     # resistor contact spacing along the slot
+    "rpm.1a": 1.27,       # implant width, also urpm.1a
+    "rpm.2": 0.84,        # implant spacing, also urpm.2
+    "rpm.3": 0.2,         # implant enclosure of the resistor poly
+    "npc.1": 0.27,
+    "npc.2": 0.27,
+    "npc.res": 0.095,     # NPC beyond the resistor poly, as Magic writes it
+    "psdm.res": 0.11,     # PSDM beyond the resistor poly, as Magic writes it
+    "polyres.head": 0.08,  # contact slot border in the head, which Magic also takes back from POLYRES
     # licon
     "licon.1": 0.17,      # size
     "licon.2": 0.17,      # spacing
@@ -133,6 +147,9 @@ RULES = {
     "LU.2": 15.0,         # n+ diffusion to p-tap
     "LU.3": 15.0,         # p+ diffusion to n-tap
     "wide": 3.0,          # metal width above which m*.3 spacing applies
+    "m2.3b": 0.28,        # spacing beside metal 2 over 3 um wide
+    "m3.3d": 0.4,         # spacing beside metal 3 over 3 um wide
+    "m4.5b": 0.4,         # spacing beside metal 4 over 3 um wide
 }
 
 # metal stack: width, spacing, area, and the cut below each layer

@@ -1,18 +1,21 @@
 import json
 import pathlib
+import tomllib
 
 import pytest
 
 from gwaith_cells import build, tech
 
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
-def test_shipped_sets_give_nine_cells(tmp_path):
+
+def test_every_generator_has_three_signed_off_sets():
     kit, entries = build.read_sets(pathlib.Path(build.__file__).with_name("cellsets.toml"))
     assert kit == tech.KIT
     generators = [entry["generator"] for entry in entries]
-    assert len(entries) == 9
-    assert {name: generators.count(name) for name in set(generators)} == {
-        "pnp_array": 3, "ptap_ring": 3, "nwell_ring": 3}
+    assert {name: generators.count(name) for name in build.GENERATORS} == {name: 3 for name in build.GENERATORS}
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    assert sorted(config["library"]["cells"]) == sorted(entry["name"] for entry in entries)
 
 
 def test_build_writes_layout_netlist_and_pins(tmp_path):
