@@ -3,9 +3,10 @@ VENV := .venv
 PY := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SOURCES := $(wildcard gwaith_cells/*.py gwaith_cells/*.toml)
-RINGS := ptap_5x5_w041 ptap_20x10_w060 ptap_40x40_w100 nwell_5x5_w084 nwell_10x20_w120 nwell_30x30_w200
+WIRES := ptap_5x5_w041 ptap_20x10_w060 ptap_40x40_w100 nwell_5x5_w084 nwell_10x20_w120 nwell_30x30_w200 \
+	shield_m1_l shield_m2_u shield_m3_w320
 
-.PHONY: all cells test pytest rings signoff lock clean
+.PHONY: all cells test pytest wires check-layout signoff clean
 
 all: cells
 
@@ -22,22 +23,21 @@ build/cells/built: $(VENV)/installed $(SOURCES)
 	$(PY) -m gwaith_cells.build --out build/cells
 	touch $@
 
-test: pytest rings signoff
+test: pytest wires check-layout signoff
 
 pytest: $(VENV)/installed
 	$(PY) -m pytest -q
 
-# signoff's analog lvs refuses a cell with no device, so the rings get the port match of extract
-rings: cells
-	signoff extract signoff/primitives.toml $(RINGS)
+# signoff's analog lvs refuses a cell with no device, so rings and routes get the port match of extract
+wires: cells
+	signoff extract signoff/primitives.toml $(WIRES)
+
+check-layout: cells
+	$(PY) -m gwaith_cells.checks.layout $$(for json in build/cells/*.check.json; do echo $${json%.check.json}.gds $$json; done)
 
 # every configuration in turn, so that one verdict cannot hide another
 signoff: cells
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
-
-lock:
-	rsync -rl --exclude pending ../shared/lock/ .
-	signoff lock
 
 clean:
 	rm -rf build

@@ -175,12 +175,61 @@ The bench also prints the first unit of res_w069_l5_u8 (unit_ohm). The hand calc
 
 The schematic gives 15770 Ω at tt, so the extracted wiring adds 7 Ω. At ff the card also narrows the poly by its polycd parameter, which the hand figure leaves out. Note that ss and ff are the signoff corners with res high and res low, and that the card gives no temperature dependence here, which the study of the resistor TC will address.
 
+Shielded route
+--------------
+
+The shielded route draws the signal SIG along a Manhattan path on met1, met2 or met3. A grounded side wire runs beside it on each side on the same layer, around every bend, and grounded plates cover the signal and both side wires on the layer below and the layer above (li1 and met2 for a met1 route). The side wires join both plates through cut arrays, so the shield is one net, VSS. The side wires and plates end flush with the signal's two ends, where SIG is labelled. The default side wire is the narrowest one that holds both cut rows, and the spacing switches to the wide-metal rule once the signal or a side wire reaches 3 µm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - layer
+     - path
+     - signal width (µm)
+   * - shield_m1_l
+     - met1
+     - L, 20 + 15 µm
+     - 0.14
+   * - shield_m2_u
+     - met2
+     - U, 20 + 12 + 20 µm
+     - 0.14
+   * - shield_m3_w320
+     - met3
+     - three legs, 45 + 40 + 35 µm
+     - 3.2
+
+Own layout check
+----------------
+
+``make check-layout`` runs ``gwaith_cells/checks/layout.py`` on every built cell whose generator wrote a ``NAME.check.json``: the three PNP arrays (guard-ring item) and the three shielded routes (shield item). It builds the nets from the GDS through the stack from tap and diffusion to met4 and names them by their labels. It prints one line per item and exits 0 when all pass, 1 when an item fails and 2 on an input it cannot read.
+
+- Shield item. Every edge of the signal on its layer longer than the signal width must face ground metal of the same layer within ``reach``, with no stretch longer than ``max_gap`` without it, and ground counts only where it is the nearest metal in front of the edge. Every plate layer must carry ground metal over the whole signal. The routes set ``reach`` to the spacing times √2, because the inner corner of a bend lies that far from the side wire.
+- Guard-ring item. Every PNPID shape must lie wholly inside the hole of a closed p-tap ring (tap and psdm) that is on the ground net.
+
+On the built cells of ``make check-layout``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - result
+   * - pnp_e340, pnp_e340_b100, pnp_e340_wide
+     - PASS guard, 9 PNPs inside a closed p-tap ring on VSS
+   * - shield_m1_l, shield_m2_u
+     - PASS shield, both sides within 0.205 µm, longest gap 0.00 µm
+   * - shield_m3_w320
+     - PASS shield, both sides within 0.575 µm, longest gap 0.00 µm
+
+``tests/test_layout_check.py`` draws its own small layouts, including a gap of 0.49 and 0.51 µm against ``max_gap`` = 0.5 µm and side wires 0.60 and 0.61 µm away against ``reach`` = 0.6 µm, and the expected figures follow from the drawn geometry. The two faults of ``signoff/primitives.toml`` plant a PNP array without its collector ring (tests/faults/pnp_no_guard_ring.patch) and a route with one side wire (tests/faults/shield_one_side.patch), and both turn the passing check into a failing one in ``signoff run``.
+
 Guard rings
 -----------
 
 The p-tap ring and the n-well ring are drawn from their opening and ring width. Every conducting layer of a ring is one closed polygon with one hole, contacted along all four sides, which ``tests/test_rings.py`` checks on every parameter set. The n-well ring's tap is the ring width less twice difftap.10, so the narrowest n-well ring is nwell.1 (0.84 µm).
 
-signoff's analog lvs refuses a schematic that holds no device, and a guard ring has none. The six ring cells therefore stand in ``signoff/pending`` with a reason that starts with 'tool:'. In their place ``make test`` runs ``signoff extract`` on them, which matches the one port of each ring in Magic and netgen, and the geometry tests above. DRC and PEX of the rings pass in ``signoff run``.
+signoff's analog lvs refuses a schematic that holds no device, and a guard ring or a shielded route has none. The six ring cells and the three routes therefore stand in ``signoff/pending`` with a reason that starts with 'tool:'. In their place ``make wires`` runs ``signoff extract`` on them, which matches their ports in Magic and netgen, beside the geometry tests of tests/test_rings.py and tests/test_shield.py. DRC and PEX of the rings pass in ``signoff run``.
 
 CI time
 -------

@@ -4,13 +4,14 @@ import os
 import sys
 import tomllib
 
-from . import pnp, resistor, rings, tech
+from . import pnp, resistor, rings, shield, tech
 
 GENERATORS = {
     "pnp_array": pnp.pnp_array,
     "ptap_ring": rings.ptap_ring,
     "nwell_ring": rings.nwell_ring,
     "resistor_array": resistor.resistor_array,
+    "shielded_route": shield.shielded_route,
 }
 
 # parameters that are not plain numbers

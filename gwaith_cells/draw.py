@@ -9,12 +9,13 @@ from . import tech
 class Drawn:
     """A generated cell with the netlist and pin table written from the same parameters."""
 
-    def __init__(self, layout, cell, spice, pins, devices):
+    def __init__(self, layout, cell, spice, pins, devices, check=None):
         self.layout = layout
         self.cell = cell
         self.spice = spice
         self.pins = pins
         self.devices = devices
+        self.check = check     # what the own layout check must prove on this cell
 
     @property
     def name(self):
@@ -28,6 +29,10 @@ class Drawn:
         with open(base + ".pins.json", "w") as out:
             json.dump({"cell": self.name, "pins": self.pins, "devices": self.devices}, out, indent=1)
             out.write("\n")
+        if self.check:
+            with open(base + ".check.json", "w") as out:
+                json.dump(self.check, out, indent=1)
+                out.write("\n")
         return base
 
 

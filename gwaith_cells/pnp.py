@@ -133,7 +133,8 @@ def _draw(name, emitter, base_width, collector_width, kit, grid):
     devices = [{"name": f"X{index + 1}", "model": model, "unit": list(unit), "emitter": emitters[unit],
                 "centre": [round(v, 3) for v in centres[unit]]}
                for index, unit in enumerate(units)]
-    return Drawn(canvas.layout, canvas.cell, spice, canvas.pins, devices)
+    check = {"cell": name, "ground": "VSS", "guarded": True}
+    return Drawn(canvas.layout, canvas.cell, spice, canvas.pins, devices, check)
 
 
 def _via_column(canvas, x, y, half, lead):

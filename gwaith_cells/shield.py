@@ -60,6 +60,7 @@ def shielded_route(name, layer, path, width=None, space=None, shield_width=None,
     # SIZES
     width = tech.METALS[layer]["width"] if width is None else width
     shield_width = min_shield_width(layer) if shield_width is None else shield_width
+    # the signal is centred on the path, so its width goes in steps of two grid units
     _on_grid("signal width", width, 2 * tech.GRID)
     _on_grid("shield width", shield_width, tech.GRID)
     if width < tech.METALS[layer]["width"] - 1e-9:
@@ -170,8 +171,8 @@ def _path(path):
     for point in raw:
         if len(point) != 2 or not all(isinstance(value, (int, float)) for value in point):
             raise ValueError(f"path point {point!r} is not an [x, y] pair of numbers")
-        for value in point:
-            _on_grid(f"path point {point}", value, tech.GRID)
+        if not all(_is_on(value, tech.GRID) for value in point):
+            raise ValueError(f"path point {point} is off the {tech.GRID:g} um grid")
         points.append((_dbu(point[0]), _dbu(point[1])))
 
     merged = points[:1]
@@ -254,8 +255,12 @@ def _length(start, end):
 def _on_grid(what, value, step):
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise ValueError(f"{what} {value!r} is not a number")
-    if abs(value / step - round(value / step)) > 1e-6:
-        raise ValueError(f"{what} {value} um is not on the {step:g} um grid")
+    if not _is_on(value, step):
+        raise ValueError(f"{what} {value} um is off the {step:g} um grid")
+
+
+def _is_on(value, step):
+    return abs(value / step - round(value / step)) <= 1e-6
 
 
 def _dbu(value):

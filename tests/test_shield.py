@@ -155,6 +155,11 @@ def test_signal_edges_within_reach_of_ground(route):
     assert (ends - edges).is_empty()
     assert (edges - ends).outside_part(near).is_empty()
 
+    # the margin is for the inner corners of the bends, which a reach of space alone misses
+    radius = dbu(sizes(route)[1] + tech.GRID)
+    circle = kdb.Polygon.ellipse(kdb.Box(-radius, -radius, radius, radius), 64)
+    assert not (edges - ends).outside_part(ground.minkowski_sum(circle)).is_empty()
+
 
 def test_signal_ends_open_on_every_layer(route):
     below, above = shield.PLATES[route.params["layer"]]
@@ -166,21 +171,6 @@ def test_signal_ends_open_on_every_layer(route):
             assert (region(route, key) & probe).is_empty()
 
 
-def test_wide_signal_takes_wide_spacing():
-    drawn = shield.shielded_route("shield_wide", "met3", ROUTES[2]["path"], width=3.2)
-    _, ground = signal_and_ground_of(drawn)
-    signal = region(drawn, "met3") - ground
-    assert signal.separation_check(ground, dbu(tech.RULES["m3.3d"])).is_empty()
-    assert not signal.separation_check(ground, dbu(tech.RULES["m3.3d"]) + 5).is_empty()
-
-
-def signal_and_ground_of(drawn):
-    metal = region(drawn, "met3")
-    boxes = [kdb.Box(*(dbu(value) for value in pin["box"])) for pin in drawn.pins if pin["name"] == "SIG"]
-    signal = metal.interacting(kdb.Region(boxes))
-    return signal, metal - signal
-
-
 def test_wide_signal_refuses_narrow_spacing():
     with pytest.raises(ValueError, match="below the met3 wide-metal spacing of 0.4 um"):
         shield.shielded_route("shield_bad", "met3", ROUTES[2]["path"], width=3.2, space=0.3)
@@ -190,7 +180,7 @@ LSHAPE = [[0, 0], [20, 0], [20, 15]]
 
 
 @pytest.mark.parametrize("layer, path, options, message", [
-    ("met1", [[0, 0], [20.002, 0], [20.002, 15]], {}, "not on the 0.005 um grid"),
+    ("met1", [[0, 0], [20.002, 0], [20.002, 15]], {}, "off the 0.005 um grid"),
     ("met1", [[0, 0], [20, 0], [25, 15]], {}, "is diagonal"),
     ("met1", [[0, 0], [10, 0], [20, 0]], {}, "has no bend"),
     ("met1", [[0, 0], [20, 0]], {}, "has no bend"),
@@ -208,9 +198,10 @@ LSHAPE = [[0, 0], [20, 0], [20, 15]]
     ("poly", LSHAPE, {}, "no shielded route on layer 'poly'"),
     ("met1", LSHAPE, {"width": 0.13}, "below the met1 minimum of 0.14 um"),
     ("met3", LSHAPE, {"width": 0.28}, "below the met3 minimum of 0.3 um"),
+    ("met1", LSHAPE, {"space": 0.1425}, "off the 0.005 um grid"),
     ("met1", LSHAPE, {"space": 0.135}, "below the met1 minimum spacing of 0.14 um"),
     ("met1", LSHAPE, {"shield_width": 0.315}, "holds its cuts"),
-    ("met1", LSHAPE, {"width": 0.145}, "not on the 0.01 um grid"),
+    ("met1", LSHAPE, {"width": 0.145}, "off the 0.01 um grid"),
 ])
 def test_refused_inputs(layer, path, options, message):
     with pytest.raises(ValueError, match=message):

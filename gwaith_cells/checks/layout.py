@@ -8,9 +8,11 @@ import klayout.db as kdb
 from .. import tech
 
 ROUTING = list(tech.LABEL_LAYERS)
+STACK = ["licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
 KEYS = {"cell": str, "ground": str, "shielded": list, "guarded": bool}
 REQUIRED = {"cell", "ground", "guarded"}
 SHIELD_KEYS = {"net": str, "layer": str, "reach": float, "max_gap": float, "plates": list}
+KIND_NAMES = {str: "a string", list: "a list", bool: "true or false", float: "a number"}
 GDS_HEADER = b"\x00\x06\x00\x02"
 
 
@@ -69,10 +71,7 @@ def _keys(path, where, data, kinds, required):
         raise InputError(f"{path}: {where}: missing keys {sorted(missing)}")
     for key, kind in kinds.items():
         if key in data and not _is(data[key], kind):
-            raise InputError(f"{path}: {where}: {key} = {data[key]!r} is not {_KIND_NAMES[kind]}")
-
-
-_KIND_NAMES = {str: "a string", list: "a list", bool: "true or false", float: "a number"}
+            raise InputError(f"{path}: {where}: {key} = {data[key]!r} is not {KIND_NAMES[kind]}")
 
 
 def _is(value, kind):
@@ -111,7 +110,7 @@ class Nets:
         self.layout = layout
         self.cell = cell
         self.l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-        layers = {key: self._layer(key) for key in ("diff", "tap", "poly") + tuple(_STACK)}
+        layers = {key: self._layer(key) for key in ("diff", "tap", "poly") + tuple(STACK)}
         # source and drain stop at the gate, so a transistor does not join them
         layers["diff"] = layers["diff"] - layers["poly"]
         self.l2n.register(layers["diff"], "sd")
@@ -121,7 +120,7 @@ class Nets:
             self.l2n.connect(layers[key])
         for key in ("diff", "tap", "poly"):
             self.l2n.connect(layers[key], layers["licon1"])
-        for lower, upper in zip(_STACK, _STACK[1:]):
+        for lower, upper in zip(STACK, STACK[1:]):
             self.l2n.connect(layers[lower], layers[upper])
 
         self.texts = []
@@ -163,9 +162,6 @@ class Nets:
     def label_of(self, nets):
         labels = sorted(set().union(*(self.names[net] for net in nets)))
         return ",".join(labels) if labels else "an unlabelled net"
-
-
-_STACK = ["licon1", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4"]
 
 
 def drawn(layout, cell, key):
@@ -213,7 +209,7 @@ def check_shield(nets, entry, ground, cell):
                 default=None)
     if worst:
         length, start, end, cause = worst
-        problems.append(f"{length * dbu:.2f} um {cause} (limit {entry['max_gap']:.2f}) from "
+        problems.append(f"{_um(length * dbu)} um {cause} (limit {_um(entry['max_gap'])}) from "
                         f"{_at(start, dbu)} to {_at(end, dbu)}")
     for plate in entry["plates"]:
         bare = signal - nets.region(ground_nets, plate)
@@ -226,8 +222,8 @@ def check_shield(nets, entry, ground, cell):
 
     longest = max((gap[0] for gap in gaps), default=0)
     plates = "plates " + " ".join(entry["plates"]) if entry["plates"] else "no plates"
-    return True, (f"{title}: both sides within {entry['reach']:.2f} um, longest gap {longest * dbu:.2f} um "
-                  f"(limit {entry['max_gap']:.2f}), {plates}")
+    return True, (f"{title}: both sides within {_um(entry['reach'])} um, longest gap {_um(longest * dbu)} um "
+                  f"(limit {_um(entry['max_gap'])}), {plates}")
 
 
 def _polygon_gaps(polygon, grounded, foreign, reach):
@@ -374,7 +370,13 @@ def _xy(point):
 
 
 def _at(point, dbu):
-    return f"({point[0] * dbu:.2f}, {point[1] * dbu:.2f})"
+    return f"({_um(point[0] * dbu)}, {_um(point[1] * dbu)})"
+
+
+def _um(value):
+    # two decimals, or three where the database unit needs them
+    text = f"{value:.3f}"
+    return text[:-1] if text.endswith("0") else text
 
 
 # GUARD RING

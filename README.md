@@ -13,6 +13,8 @@ make test   # pytest, then signoff run on every configuration in signoff/
 
 `make test` needs `signoff`, the project's sign-off command, on PATH, together with Magic, netgen, KLayout, ngspice and the sky130A PDK under PDK_ROOT. The last line that `signoff run` prints is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which `.ci/run` prints at the end.
 
+The limits in `signoff/*.limits.toml` are copies of the locked specification, made with `rsync -rl --exclude pending ../shared/lock/ .` and compared by `signoff lock`. They are never edited here.
+
 Every Python package that the project imports (klayout, numpy, scipy, pytest, spicelib) is served by PyPI and is installed into `.venv` by `make`.
 
 ## Cells
@@ -22,6 +24,10 @@ Every Python package that the project imports (klayout, numpy, scipy, pytest, sp
 | PNP array, pnp_05v5 at 1:8 in 3x3 common centroid | pnp_e340, pnp_e340_wide, pnp_e340_b100 | E1 (centre emitter), E8 (eight outer emitters), B, VSS |
 | p-tap ring | ptap_5x5_w041, ptap_20x10_w060, ptap_40x40_w100 | VSS |
 | n-well ring | nwell_5x5_w084, nwell_10x20_w120, nwell_30x30_w200 | NW |
+| shielded route, met1 to met3, side wires and plates on VSS | shield_m1_l, shield_m2_u, shield_m3_w320 | SIG (both ends), VSS |
+| resistor array, res_xhigh_po with a grounded dummy at each end | res_w069_l5_u8, res_w141_l4_g3x4, res_w069_l055_s31 | A*n* and B*n* (ends of series group *n*), T*k* (taps), VSS |
+
+`make check-layout` runs the library's own layout check, which proves that every shielded net has grounded metal on both sides and every PNP lies inside a closed p-tap ring on ground. It exits 0 when every item passes, 1 when one fails and 2 on an input it cannot read.
 
 The parameter sets are in `gwaith_cells/cellsets.toml`. The design notes are in `doc/design_notes.rst` and the table of the design review is in `doc/design_review.rst`.
 
