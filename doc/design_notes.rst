@@ -234,7 +234,7 @@ signoff's analog lvs refuses a schematic that holds no device, and a guard ring 
 CI time
 -------
 
-Each step was measured on a clean clone under ``taskset -c 0,1``. The whole of ``.ci/run`` took 28 s.
+Each step was measured on a clean clone under ``taskset -c 0,1``, after the shielded routes, the resistor arrays and the own layout check were added. The whole of ``.ci/run`` took 67 s, against the limit of 60 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -243,17 +243,20 @@ Each step was measured on a clean clone under ``taskset -c 0,1``. The whole of `
      - time (s)
      - contents
    * - apt
-     - 3
+     - 4
      - make, patch, rsync, python3-venv (already installed)
    * - build
-     - 18
-     - virtual environment and pip install, then the nine cells (0.3 s)
+     - 35
+     - virtual environment and pip install, then the fifteen cells (0.6 s)
    * - pytest
-     - 0.5
-     - 46 cases
-   * - rings
-     - 1.4
-     - signoff extract of the six ring cells
+     - 3.1
+     - 163 cases
+   * - wires
+     - 4.4
+     - signoff extract of the six rings and three routes
+   * - check-layout
+     - 0.6
+     - the own layout check on six cells
    * - signoff primitives
-     - 4.7
-     - drc, lvs, pex of nine cells, pnp bench at three corners
+     - 18
+     - drc, lvs and pex of fifteen cells, the pnp and res benches at three corners, two faults
