@@ -231,6 +231,147 @@ The p-tap ring and the n-well ring are drawn from their opening and ring width. 
 
 signoff's analog lvs refuses a schematic that holds no device, and a guard ring or a shielded route has none. The six ring cells and the three routes therefore stand in ``signoff/pending`` with a reason that starts with 'tool:'. In their place ``make wires`` runs ``signoff extract`` on them, which matches their ports in Magic and netgen, beside the geometry tests of tests/test_rings.py and tests/test_shield.py. DRC and PEX of the rings pass in ``signoff run``.
 
+MOS mirrors
+-----------
+
+Device geometry
+~~~~~~~~~~~~~~~
+
+``gwaith_cells/mos.py`` draws nfet_01v8 and pfet_01v8, and with the lvt option nfet_01v8_lvt and pfet_01v8_lvt, from the rule values in ``gwaith_cells/tech.py``. The element of a row is two fingers with a shared drain, S g D g S; neighbouring elements share their outer sources, so a row is one diffusion strip. Each source and drain carries a licon column and an li1 strip, and met1 over mcon where it is wired. Gates are joined in poly above the row and contacted once at its end. A p-tap ring (nfet) or an n-tap ring in the n-well (pfet) on the mirror's rail encloses the row; the lvt forms add the lvtn layer over the row. ``mos.check_size`` refuses W below 0.42 µm, L below 0.15 µm (0.35 µm for pfet_01v8_lvt) and sizes off the 0.005 µm grid.
+
+Probe. Before any mirror was drawn, one element of each of the four device kinds was drawn alone with its ring and run through ``signoff extract``, in the earlier try whose commits stand on main. Each extracted to the kit's model (``sky130_fd_pr__nfet_01v8``, ``_nfet_01v8_lvt``, ``_pfet_01v8``, ``_pfet_01v8_lvt``) with the drawn w and l and with ad, as, pd and ps, and each was clean in DRC. The row draws two fingers an element and has no one-finger form, so the probe element had two fingers rather than one. The probe cells were built under build/probe and are not kept.
+
+Mirror generator
+~~~~~~~~~~~~~~~~
+
+``gwaith_cells/mirror.py`` places the input A and the outputs B, C, ... in one row. A unit of ratio r has r x fingers / 2 elements. ``mirror.place`` spreads each unit's half evenly over the left half of the row and mirrors it onto the right, so that each unit's centroid is the middle of the row; a unit with an odd count puts one element in the middle, and two such units share the middle pair, half a pitch either side. Three or more odd counts are refused (use more fingers a unit), as is a row of more than 48 elements with its dummies. Each end of the row holds the given number of dummy elements with gate, source and drain on the rail. Sources join a met1 rail below the row, each unit's drains join its own met1 track above the row, and the input's track is tied to the gate bus. Pins are IN, OUT1 to OUTn and the rail (VSS or VDD).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device
+     - W / L (µm)
+     - fingers a unit
+     - ratio
+     - dummies an end
+     - row, dummies shown as d
+   * - nmir_w2l1_1x1
+     - nfet_01v8
+     - 2 / 1
+     - 4
+     - 1:1
+     - 1
+     - d A B B A d
+   * - nmir_w2l2_1x4
+     - nfet_01v8
+     - 2 / 2
+     - 2
+     - 1:4
+     - 1
+     - d B B A B B d
+   * - nmir_lvt_w1l05_1x2
+     - nfet_01v8_lvt
+     - 1 / 0.5
+     - 2
+     - 1:2
+     - 2
+     - d d B A B d d
+   * - pmir_w2l2_1x1x1x1x1
+     - pfet_01v8
+     - 2 / 2
+     - 4
+     - 1:1:1:1:1
+     - 1
+     - d A B C D E E D C B A d
+   * - pmir_w4l1_1x1
+     - pfet_01v8
+     - 4 / 1
+     - 2
+     - 1:1
+     - 1
+     - d A B d
+   * - pmir_w2l1_1x2
+     - pfet_01v8
+     - 2 / 1
+     - 4
+     - 1:2
+     - 1
+     - d B A B B A B d
+
+pmir_w4l1_1x1 has two odd counts, so A and B share the middle pair and their centroids lie one pitch apart; the other rows are mirror images of themselves. ``tests/test_mirror.py`` checks the patterns of eleven ratio lists, the refusals and the drawn gate sizes.
+
+mirror_ratio
+~~~~~~~~~~~~
+
+``benches/mirror.sp`` drives 2 µA into each input and holds every output at the input's voltage with a voltage-controlled source, then prints ``ratio_error_pct = 100 (I_out / (ratio x 2 µA) - 1)`` for each of the nine outputs. In ``signoff run signoff/primitives.toml`` all 27 values at tt, ss and ff lie between -0.088 % and +0.128 % (worst 0.1275 % at ss), against the limit of ±0.5 %.
+
+At tt, from ``signoff sim signoff/primitives.toml mirror --corner tt`` (extracted) and the same with ``--schematic``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - extracted (%)
+     - schematic (%)
+   * - nmir_w2l1_1x1 OUT1
+     - -0.032
+     - within 4e-10
+   * - nmir_w2l2_1x4 OUT1
+     - +0.030
+     - within 4e-10
+   * - nmir_lvt_w1l05_1x2 OUT1
+     - +0.113
+     - within 4e-10
+   * - pmir_w2l2_1x1x1x1x1 OUT1 to OUT4
+     - -0.067, -0.071, -0.073, -0.075
+     - within 4e-10
+   * - pmir_w4l1_1x1 OUT1
+     - +0.005
+     - within 4e-10
+   * - pmir_w2l1_1x2 OUT1
+     - +0.036
+     - within 4e-10
+
+Hand estimate from the drawn widths, for nmir_w2l2_1x4: the input has two fingers of 2 µm and the output eight, so ΣW_out / ΣW_in = 16 / 4 = 4.000 with equal L, and with the drain voltages equal the ratio error is 0. The schematic agrees to 4e-10 %. The extracted residue is the resistance of the wiring: at gm / I of about 20 /V, 0.1 % needs a source or gate difference of only 50 µV, and the source rail carries up to 10 µA over a few hundred milliohms a square of met1 and its contacts. It therefore grows with the output current and with the distance along the rail, as the four outputs of the pfet mirror show.
+
+Mismatch
+~~~~~~~~
+
+The stretch row mirror_mismatch is not measured: signoff asks one value a sample, and the mirror bench, as mirror_ratio needs, prints one value an output (signoff's note: '40 of 40 runs gave no value'). This is a finding about the specification, not a failure; the row gates nothing. Figures from the same 40 tt samples, read from the per-sample logs under build/signoff/primitives/spec/mirror, give the spread of each output's error:
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - σ (%)
+     - 3σ (%)
+   * - nmir_w2l1_1x1
+     - 4.19
+     - 12.6
+   * - nmir_w2l2_1x4
+     - 2.42
+     - 7.3
+   * - nmir_lvt_w1l05_1x2
+     - 11.8
+     - 35.5
+   * - pmir_w2l2_1x1x1x1x1, four outputs
+     - 3.0 to 3.4
+     - 9.1 to 10.4
+   * - pmir_w4l1_1x1
+     - 4.28
+     - 12.9
+   * - pmir_w2l1_1x2
+     - 3.86
+     - 11.6
+
+These cells are small (1 to 16 µm² of gate a unit) and run at 2 µA with a small overdrive, so their spread is far above the bias block's stretch row output_mismatch (3σ ≤ 2 %). The bias block's mirror needs several hundred µm² of gate a unit and a larger overdrive; the five-output cell here fixes only its shape.
+
+Dummy-short fault
+~~~~~~~~~~~~~~~~~
+
+``tests/faults/mirror_dummy_drain.patch`` leaves the drain of each mirror's last dummy off the rail and joins it to OUT1. ``signoff run`` applies it to a copy, runs ``make cells`` and expects ``lvs:nmir_w2l1_1x1`` to fail. It does: after parallel devices are merged the layout holds three nfet against the schematic's two, because the dummy is no longer shorted and so is no longer dropped, and OUT1 gains its drain. The faults item passes 3 of 3.
+
 CI time
 -------
 

@@ -4,7 +4,7 @@ import os
 import sys
 import tomllib
 
-from . import pnp, resistor, rings, shield, tech
+from . import mirror, pnp, resistor, rings, shield, tech
 
 GENERATORS = {
     "pnp_array": pnp.pnp_array,
@@ -12,11 +12,14 @@ GENERATORS = {
     "nwell_ring": rings.nwell_ring,
     "resistor_array": resistor.resistor_array,
     "shielded_route": shield.shielded_route,
+    "nfet_mirror": mirror.nfet_mirror,
+    "pfet_mirror": mirror.pfet_mirror,
 }
 
 # parameters that are not plain numbers
 TEXT = {"layer"}
-WHOLE_LISTS = {"groups", "taps"}
+FLAGS = {"lvt"}
+WHOLE_LISTS = {"groups", "taps", "ratios"}
 POINT_LISTS = {"path"}
 
 
@@ -70,6 +73,8 @@ def check_set(entry, path="parameter set"):
         value = entry[key]
         if key in TEXT:
             good = isinstance(value, str)
+        elif key in FLAGS:
+            good = isinstance(value, bool)
         elif key in WHOLE_LISTS:
             good = isinstance(value, list) and all(_whole(item) for item in value)
         elif key in POINT_LISTS:
@@ -92,6 +97,8 @@ def _whole(value):
 def _kind(key):
     if key in TEXT:
         return "a text"
+    if key in FLAGS:
+        return "true or false"
     if key in WHOLE_LISTS:
         return "a list of whole numbers"
     if key in POINT_LISTS:

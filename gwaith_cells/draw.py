@@ -75,10 +75,11 @@ class Canvas:
         self.cell.shapes(self.layer(key)).insert(outer - inner)
 
     def cuts(self, key, x0, y0, x1, y1, size, space, enclosure):
-        """An array of square cuts, centred in the box and kept `enclosure` inside it."""
+        """An array of square cuts, centred in the box and kept `enclosure` (x, y or both) inside it."""
         placed = 0
-        columns = _fit(x1 - x0 - 2 * enclosure, size, space)
-        rows = _fit(y1 - y0 - 2 * enclosure, size, space)
+        across, along = enclosure if isinstance(enclosure, tuple) else (enclosure, enclosure)
+        columns = _fit(x1 - x0 - 2 * across, size, space)
+        rows = _fit(y1 - y0 - 2 * along, size, space)
         if columns < 1 or rows < 1:
             raise ValueError(f"box {x1 - x0:.3f} x {y1 - y0:.3f} um holds no {key} cut")
         pitch = size + space

@@ -94,6 +94,20 @@ RULES = {
     "npc.res": 0.095,     # NPC beyond the resistor poly, as Magic writes it
     "psdm.res": 0.11,     # PSDM beyond the resistor poly, as Magic writes it
     "polyres.head": 0.08,  # contact slot border in the head, which Magic also takes back from POLYRES
+    # transistors
+    "poly.1b": 0.35,      # gate length of a pfet_01v8_lvt
+    "poly.4": 0.075,      # poly to diffusion
+    "poly.7": 0.25,       # diffusion past the gate
+    "poly.8": 0.13,       # poly past the diffusion
+    "licon.8": 0.05,      # poly enclosure of a poly contact
+    "licon.8a": 0.08,     # the same, one direction
+    "licon.11": 0.055,    # diffusion contact to gate
+    "licon.14": 0.19,     # poly contact to diffusion
+    "npc.licon": 0.1,     # NPC beyond a poly contact, as Magic writes it
+    "lvtn.1a": 0.38,
+    "lvtn.2": 0.38,
+    "lvtn.4b": 0.18,      # LVTN beyond the gate
+    "fet.min_w": 0.42,    # narrowest nfet_01v8 and pfet_01v8 with a model bin, lvt forms included
     # licon
     "licon.1": 0.17,      # size
     "licon.2": 0.17,      # spacing

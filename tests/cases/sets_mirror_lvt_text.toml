@@ -1,0 +1,10 @@
+kit = "sky130A"
+
+[[cell]]
+name = "mirror_with_text_flag"
+generator = "nfet_mirror"
+w = 2.0
+l = 1.0
+fingers = 2
+ratios = [1, 1]
+lvt = "yes"

@@ -26,6 +26,8 @@ Every Python package that the project imports (klayout, numpy, scipy, pytest, sp
 | n-well ring | nwell_5x5_w084, nwell_10x20_w120, nwell_30x30_w200 | NW |
 | shielded route, met1 to met3, side wires and plates on VSS | shield_m1_l, shield_m2_u, shield_m3_w320 | SIG (both ends), VSS |
 | resistor array, res_xhigh_po with a grounded dummy at each end | res_w069_l5_u8, res_w141_l4_g3x4, res_w069_l055_s31 | A*n* and B*n* (ends of series group *n*), T*k* (taps), VSS |
+| nfet mirror, nfet_01v8 or nfet_01v8_lvt in one interdigitated row, shorted dummies at both ends | nmir_w2l1_1x1, nmir_w2l2_1x4, nmir_lvt_w1l05_1x2 | IN, OUT1 to OUT*n*, VSS |
+| pfet mirror, pfet_01v8 or pfet_01v8_lvt, the same row in an n-well | pmir_w2l2_1x1x1x1x1, pmir_w4l1_1x1, pmir_w2l1_1x2 | IN, OUT1 to OUT*n*, VDD |
 
 `make check-layout` runs the library's own layout check, which proves that every shielded net has grounded metal on both sides and every PNP lies inside a closed p-tap ring on ground. It exits 0 when every item passes, 1 when one fails and 2 on an input it cannot read.
 
