@@ -375,7 +375,7 @@ Dummy-short fault
 CI time
 -------
 
-Each step was measured on a clean clone under ``taskset -c 0,1``, after the shielded routes, the resistor arrays and the own layout check were added. The whole of ``.ci/run`` took 67 s, against the limit of 60 minutes.
+Each step was measured on a clean clone under ``taskset -c 0,1``, after the MOS mirrors were added; the steps inside ``make test`` were then timed one by one with ``make pytest``, ``make wires``, ``make check-layout`` and ``make signoff`` in the same clone. The whole of ``.ci/run`` took 64 s, against the limit of 60 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -387,17 +387,17 @@ Each step was measured on a clean clone under ``taskset -c 0,1``, after the shie
      - 4
      - make, patch, rsync, python3-venv (already installed)
    * - build
-     - 35
-     - virtual environment and pip install, then the fifteen cells (0.6 s)
+     - 23
+     - virtual environment and pip install, then the 21 cells (0.4 s)
    * - pytest
-     - 3.1
-     - 163 cases
+     - 1.9
+     - 206 cases
    * - wires
-     - 4.4
+     - 2.6
      - signoff extract of the six rings and three routes
    * - check-layout
-     - 0.6
+     - 0.3
      - the own layout check on six cells
    * - signoff primitives
-     - 18
-     - drc, lvs and pex of fifteen cells, the pnp and res benches at three corners, two faults
+     - 32
+     - drc, lvs and pex of 21 cells, the pnp, res and mirror benches at three corners, 40 mismatch samples of the mirror bench for its stretch row, three faults
