@@ -304,7 +304,7 @@ pmir_w4l1_1x1 has two odd counts, so A and B share the middle pair and their cen
 mirror_ratio
 ~~~~~~~~~~~~
 
-``benches/mirror.sp`` drives 2 µA into each input and holds every output at the input's voltage with a voltage-controlled source, then prints ``ratio_error_pct = 100 (I_out / (ratio x 2 µA) - 1)`` for each of the nine outputs. In ``signoff run signoff/primitives.toml`` all 27 values at tt, ss and ff lie between -0.088 % and +0.128 % (worst 0.1275 % at ss), against the limit of ±0.5 %.
+``benches/mirror.sp`` drives 2 µA into each input and holds every output at the input's voltage with a voltage-controlled source, then prints ``ratio_error_pct = 100 (I_out / (ratio x 2 µA) - 1)`` for each of the nine outputs. In ``signoff run signoff/primitives.toml`` all 27 values at tt, ss and ff lie between -0.088 % and +0.128 % (worst 0.1275 % at ss), against the limit of ±1 %.
 
 At tt, from ``signoff sim signoff/primitives.toml mirror --corner tt`` (extracted) and the same with ``--schematic``:
 
@@ -371,6 +371,150 @@ Dummy-short fault
 ~~~~~~~~~~~~~~~~~
 
 ``tests/faults/mirror_dummy_drain.patch`` leaves the drain of each mirror's last dummy off the rail and joins it to OUT1. ``signoff run`` applies it to a copy, runs ``make cells`` and expects ``lvs:nmir_w2l1_1x1`` to fail. It does: after parallel devices are merged the layout holds three nfet against the schematic's two, because the dummy is no longer shorted and so is no longer dropped, and OUT1 gains its drain. The faults item passes 3 of 3.
+
+ABBA pairs
+----------
+
+``gwaith_cells/pair.py`` draws a matched pair A, B in an even number of rows of two-finger elements. Rows alternate A B A B and B A B A, so the two centroids coincide in both directions, and every row end holds a dummy. Two rows form a row pair around a gate gap. In the gap a poly bus joins the A gates of both rows, and each B element and each dummy ends in a contacted poly head. The B heads join on met1, and each dummy's head joins its own drain in li1, so a dummy has gate, drain and source on S. Sources and drains leave each row on met1 to three met2 tracks on its outer side (S, DA, DB), and met1 columns beyond the rows join the tracks of every row. Between row pairs a tap strip meets the guard ring, so that no diffusion lies further than LU.2 from a tap. The guard ring is a p-tap ring on VSS for an nfet pair and an n-tap ring in the pair's n-well on NW for a pfet pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device
+     - W / L (µm)
+     - fingers a device
+     - rows
+     - gate a device (µm²)
+     - use
+   * - npair_w10l5_f60
+     - nfet_01v8
+     - 10 / 5
+     - 60
+     - 6
+     - 3000
+     - A1 input pair, first cut
+   * - ppair_lvt_w4l1_f8
+     - pfet_01v8_lvt
+     - 4 / 1
+     - 8
+     - 2
+     - 32
+     - steering pairs
+   * - npair_w1l05_f4
+     - nfet_01v8
+     - 1 / 0.5
+     - 4
+     - 2
+     - 2
+     - small standard pair
+
+Pins are DA, DB, GA, GB, S and the body (VSS or NW).
+
+pair_offset
+~~~~~~~~~~~
+
+``benches/pair.sp`` runs A diode-connected on 1 µA, holds B's drain at A's drain through a unity copy and puts B's gate at A's gate plus an offset source. A secant search in the control block sets each offset so that B also carries 1 µA, and the run is voided by an ngspice error unless the remaining current error is below 1e-11 A. The bench prints ``offset_mv`` once for each pair. A first version closed the loop with a gain of 1e5 on B's gate; its operating point at ss needed ngspice's transient fallback, and the search replaced it.
+
+In ``signoff run signoff/primitives.toml`` the nine offsets at tt, ss and ff lie between -2.4e-5 and +3.2e-6 mV, against the limit of ±0.5 mV. With ``--schematic`` at tt the three offsets are below 2e-7 mV, so the extracted residue is the wiring. As a second measurement at ss, a DC sweep of a common offset from -40 to +40 mV in 20 µV steps with ``meas ... when`` gave 6.46e-7, -3.357e-6 and 2.649e-6 mV, against 6.42e-7, -3.357e-6 and 2.644e-6 mV from the search. The sweep took four minutes a run and the search nine seconds, which is why the bench keeps the search.
+
+The stretch row pair_mismatch is not measured, for the same reason as mirror_mismatch: the bench prints three values a sample. From the 40 tt samples of the same run (per-sample logs under build/signoff/primitives/spec/pair), every search converged, and the spread of each pair's offset is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - gate a device (µm²)
+     - σ (mV)
+     - 3σ (mV)
+     - σ x √(WL) (mV·µm)
+   * - npair_w10l5_f60
+     - 3000
+     - 0.074
+     - 0.22
+     - 4.0
+   * - ppair_lvt_w4l1_f8
+     - 32
+     - 2.35
+     - 7.0
+     - 13.3
+   * - npair_w1l05_f4
+     - 2
+     - 4.99
+     - 15.0
+     - 7.1
+
+The A1 pair is well inside the stretch row's 5 mV. The lvt steering pair is not. Its offset shifts the crossing temperatures of Eq. 4, and the bandgap design will size the pair from that shift.
+
+Isolated nfet switch
+--------------------
+
+``gwaith_cells/switch.py`` draws an nfet_01v8 or nfet_01v8_lvt row in a p-well over deep n-well. The gate is one poly bus above the row, the sources join a bus below the row and the drains a bus above the gate, and both buses are strapped on met2 with a via row along their length. A p-tap ring around the row is the body (BODY). An nwell ring astride the deep n-well edge, 1.03 µm inside it (nwell.6) and 0.4 µm beyond it, carries an n-tap ring that is the deep n-well's own pin (DNW). Nothing in the cell ties either well to a supply, so the body can sit on the lower terminal of its segment and the deep n-well on any node above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - device
+     - W / L (µm)
+     - fingers
+     - total width (µm)
+   * - nsw_w2_f2
+     - nfet_01v8
+     - 2 / 0.15
+     - 2
+     - 4
+   * - nsw_lvt_w5_f4
+     - nfet_01v8_lvt
+     - 5 / 0.15
+     - 4
+     - 20
+   * - nsw_lvt_w20_f100
+     - nfet_01v8_lvt
+     - 20 / 0.15
+     - 100
+     - 2000
+
+On-resistance
+~~~~~~~~~~~~~
+
+``benches/switch.sp`` holds 1 mV across each switch with its body on its source, the gate at 1.62 V and the deep n-well at 1.2 V, and prints ``ron_ohm`` for the source at 0.5 V and at 1.0 V. No row of the specification reads it, so it is run with ``signoff sim signoff/primitives.toml switch --corner CORNER`` on the extracted cells. The stack sits near 1.0 V at -40 °C and near 0.5 V at 125 °C, so ss (-40 °C) at 1.0 V and ff (125 °C) at 0.5 V are the two ends that the trim will see.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ss -40 °C, 0.5 V (Ω)
+     - ss -40 °C, 1.0 V (Ω)
+     - ff 125 °C, 0.5 V (Ω)
+     - ff 125 °C, 1.0 V (Ω)
+     - tt 27 °C, 0.5 V / 1.0 V (Ω)
+   * - nsw_w2_f2
+     - 492
+     - 340000
+     - 514
+     - 8070
+     - 494 / 33600
+   * - nsw_lvt_w5_f4
+     - 85.1
+     - 8370
+     - 98.3
+     - 538
+     - 90.0 / 1291
+   * - nsw_lvt_w20_f100
+     - 4.68
+     - 84.1
+     - 5.02
+     - 10.1
+     - 4.80 / 17.5
+
+With its source at 1.0 V a switch gated from 1.62 V has only about 0.04 V of overdrive at tt (the threshold at the operating point is 0.578 V for one 20 µm finger), so the on-resistance rises by two orders of magnitude from 0.5 to 1.0 V and by another factor of five to ten at ss, -40 °C. The widest cell was therefore sized for the worst end: 2000 µm of nfet_01v8_lvt keeps 84 Ω at ss, -40 °C and 1.0 V, inside the plan's first cut of 100 Ω for a stack. Whether each of the seven switches of a stack needs this width, or the gate needs more than VDD, is for the bandgap design to decide; 2000 µm a switch would put 28 mm of switch width into the fourteen switches of the two stacks.
+
+Comparison at tt, 0.5 V, for nsw_lvt_w20_f100:
+
+- the schematic netlist gives 0.642 Ω, and one 20 µm finger alone in ngspice gives 64.15 Ω, which is 0.6415 Ω for 100 in parallel;
+- the square law with the card's u0 = 0.0142 m²/Vs, toxe = 4.148 nm and the operating-point threshold of 0.578 V gives 1/(118 µA/V² x 133 x 0.542 V) = 117 Ω a finger, 1.17 Ω for the cell, within a factor of two of the simulation because the card's mobility model is not the square law's;
+- the extracted cell gives 4.80 Ω, so 4.2 Ω is wiring. The buses are 0.6 µm wide and 43 µm long on met1 and met2 in parallel, about 4.5 Ω end to end each, and since both leave the cell on the same side, the fingers near that side carry most of the current.
 
 CI time
 -------

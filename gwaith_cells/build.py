@@ -4,7 +4,7 @@ import os
 import sys
 import tomllib
 
-from . import mirror, pnp, resistor, rings, shield, tech
+from . import mirror, pair, pnp, resistor, rings, shield, switch, tech
 
 GENERATORS = {
     "pnp_array": pnp.pnp_array,
@@ -14,10 +14,12 @@ GENERATORS = {
     "shielded_route": shield.shielded_route,
     "nfet_mirror": mirror.nfet_mirror,
     "pfet_mirror": mirror.pfet_mirror,
+    "abba_pair": pair.pair,
+    "isolated_nfet_switch": switch.isolated_nfet_switch,
 }
 
 # parameters that are not plain numbers
-TEXT = {"layer"}
+TEXT = {"layer", "kind"}
 FLAGS = {"lvt"}
 WHOLE_LISTS = {"groups", "taps", "ratios"}
 POINT_LISTS = {"path"}

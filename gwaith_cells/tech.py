@@ -62,6 +62,10 @@ RULES = {
     # wells
     "nwell.1": 0.84,      # width
     "nwell.2a": 1.27,     # spacing
+    "nwell.5a": 0.4,      # nwell beyond the deep n-well edge, as Magic checks it
+    "nwell.6": 1.03,      # deep n-well beyond the hole of its nwell ring
+    "dnwell.1": 3.0,      # deep n-well width
+    "dnwell.2": 6.3,      # deep n-well spacing
     # diffusion and tap
     "difftap.1": 0.15,    # width
     "difftap.3": 0.27,    # spacing
