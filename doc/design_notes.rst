@@ -516,6 +516,11 @@ Comparison at tt, 0.5 V, for nsw_lvt_w20_f100:
 - the square law with the card's u0 = 0.0142 m²/Vs, toxe = 4.148 nm and the operating-point threshold of 0.578 V gives 1/(118 µA/V² x 133 x 0.542 V) = 117 Ω a finger, 1.17 Ω for the cell, within a factor of two of the simulation because the card's mobility model is not the square law's;
 - the extracted cell gives 4.80 Ω, so 4.2 Ω is wiring. The buses are 0.6 µm wide and 43 µm long on met1 and met2 in parallel, about 4.5 Ω end to end each, and since both leave the cell on the same side, the fingers near that side carry most of the current.
 
+A1 flicker coefficient
+----------------------
+
+The sizing sheet takes A1's flicker noise from ``benches/flicker.sp``, which runs one device of npair_w10l5_f60 (3000 µm²) diode-connected on 1 µA, with its gate held to the input through 1 F, and prints the input-referred noise at 100 Hz and at 30 kHz. ``signoff sim signoff/primitives.toml flicker --corner tt --samples 0`` gives 57.1 and 29.8 nV/√Hz on the extracted cell and 56.9 and 29.5 nV/√Hz with ``--schematic``, so K = (57.1² - 29.8²) nV²/Hz x 100 Hz x 3000 µm² = 7.1e-10 V²·µm². The spectrum falls as about f^-0.84 from 10 Hz to 1 kHz rather than 1/f, so K read at 10 Hz is 5.0e-10 and at 1 kHz 1.0e-9 V²·µm². A first coefficient of 6.1e-9 V²·µm², from a run on a 30 x 10 µm nfet_01v8 with m = 10 that was not kept, could not be reproduced: the same device gives 58 nV/√Hz at 100 Hz in the deck above, so the sheet uses the bench's figure. With it the sheet's noise at mid code is 21.2 µVrms.
+
 CI time
 -------
 

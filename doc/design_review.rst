@@ -25,14 +25,14 @@ The state column names the run or test that covers a finding, or says planned.
      - serious
      - At -40 °C and 1.62 V a pfet_01v8 pair gated near 0.9 V has its source near 1.5 V, which leaves about 0.1 V for the tail. The tail leaves saturation and I1 and I2 collapse at the cold end, where I2 is needed.
      - The pairs are pfet_01v8_lvt and compare V_EB3, which does not depend on the TC code. The ABBA generator has lvt forms, and A1 has an nfet input pair.
-     - The hand analysis of Eq. 4 at -40 °C and the schematic sweep of I1 and I2 at ss 1.62 V.
-     - planned: the ABBA generator's lvt form (third step of the plan), the hand analysis of Eq. 4 at -40 °C, the schematic sweep of I1 and I2 at ss 1.62 V; not built yet
+     - The hand analysis of Eq. 4 at -40 °C (tests/test_analysis.py::test_tail_headroom_against_hand_value and ::test_crossings_against_a_temperature_table, and the curvature compensation section of doc/sizing.rst) and the schematic sweep of I1 and I2 at ss 1.62 V.
+     - passing on paper: both tests pass in make pytest, and doc/sizing.rst (make sizing) leaves 397 mV to the tails at -40 °C, 1.62 V and code 127, taking 0.50 V of source-gate voltage for the lvt pairs (first cut); passing: the ABBA generator's lvt form, ppair_lvt_w4l1_f8, is clean in drc, lvs and pex and meets pair_offset in signoff run signoff/primitives.toml; planned: the schematic sweep of I1 and I2 at ss 1.62 V; not built yet
    * - L3, PMOS bypass switches of R_TEMP have too little overdrive
      - blocker
      - With the stack between 0.5 and 1.0 V, a pfet switch at its bottom at 125 °C sees about 0.5 V of gate-source voltage against a threshold near 0.5 V. Its on-resistance is many units and the code steps are not monotonic.
      - The stacks move into the emitter legs. Every switch is an nfet in an isolated p-well with its body on the lower terminal of its segment, sized by simulation.
      - A bench of ΔS for every single bit at ss -40 °C 1.62 V and ff 125 °C 1.98 V, and the tc row over 40 samples.
-     - planned: the isolated nfet switch generator (third step of the plan), the single-bit slope bench at ss -40 °C 1.62 V and ff 125 °C 1.98 V, the tc row over 40 samples; not built yet
+     - passing: the isolated nfet switch generator, three cells clean in drc, lvs and pex in signoff run signoff/primitives.toml, and benches/switch.sp (signoff sim signoff/primitives.toml switch) gives nsw_lvt_w20_f100 84 Ω at ss -40 °C with its source at 1.0 V and 5 Ω at ff 125 °C at 0.5 V, with the gate at 1.62 V; planned: the single-bit slope bench at ss -40 °C 1.62 V and ff 125 °C 1.98 V and the tc row over 40 samples; not built yet
    * - L4, the start-up figure has no defined end
      - serious
      - A deck that measures the first crossing into ±0.1 % reports a ringing output as settled, and a deck with no final value has no band.
@@ -43,14 +43,14 @@ The state column names the run or test that covers a finding, or says planned.
      - serious
      - The amplitude tree carries no DC current, so a 20 x L gate there changes only the settling. A 20 x L TC switch is partly absorbed by the trim of each sample.
      - The TC-switch fault is run as the specification names it and, if it is not caught, stays a listed miss with its figures. A second fault (the R_F bypass gate at 20 x L) must fail the startup row. The trim bench clamps Eq. 6 to 0..127 and reports ΔS near zero as an error.
-     - The faults "one TC bypass switch, on at the nominal code, at 20 x L" (vref_low or vref_high) and "the R_F bypass gate at 20 x L" (startup), and the trim arithmetic's pytest cases of a clamped code and of ΔS = 0.
-     - planned: both fault entries and the trim arithmetic's pytest cases; not built yet
+     - The faults "one TC bypass switch, on at the nominal code, at 20 x L" (vref_low or vref_high) and "the R_F bypass gate at 20 x L" (startup), and the trim arithmetic's pytest cases of a clamped code and of ΔS = 0 (tests/test_trim.py::test_code_clamps_to_range and ::test_step_near_zero_or_reversed_fails).
+     - passing: both trim tests pass in make pytest; planned: both fault entries; not built yet
    * - B1, noise misses the limit at the first-cut point
      - blocker
      - About 30 nV/√Hz at A1's input, times a noise gain of 11 and 0.817 at the tap, over the 17 kHz pole of 90 kΩ and 100 pF, gives about 45 µVrms. Flicker noise of a 300 µm² pair adds about 30 µVrms, so the total is over 60 µVrms.
      - Ra = Rb of at least 4 R3, a larger A1 input pair and R_F with the 100 pF load, bypassed during start-up. After O1 and O4 the pair is 3000 µm² per device (first cut) and R_F is 5 to 10 MΩ.
-     - The noise row of signoff/bandgap.toml at every corner, and the sizing sheet's noise estimate compared with .noise at one point.
-     - planned: the ABBA pair generator (third step of the plan) and the noise row of signoff/bandgap.toml; not built yet
+     - The noise row of signoff/bandgap.toml at every corner, and the sizing sheet's noise estimate (doc/sizing.rst, output noise) compared with .noise at one point.
+     - first cut: doc/sizing.rst (make sizing) estimates 21.2 µVrms at mid code, most of it A1's flicker noise with the coefficient that benches/flicker.sp measures on one device of npair_w10l5_f60; passing: the ABBA pair generator, with npair_w10l5_f60 at 3000 µm² of gate per device clean in drc, lvs and pex and meeting pair_offset in signoff run signoff/primitives.toml; planned: the .noise comparison and the noise row of signoff/bandgap.toml; not built yet
    * - B2, the resistor model has no temperature dependence
      - serious
      - The installed res_xhigh_po cards give 7078 Ω at -40 °C and 7071 Ω at 125 °C, while the material has a TC1 near -1.5e-3 per °C. Idd, Is and the steering crossings can be off by 20 % or more at the ends, and the supply current at ff 125 °C 1.98 V can come close to the limit.
@@ -62,7 +62,7 @@ The state column names the run or test that covers a finding, or says planned.
      - Pfet bypass switches several millimetres wide in n-wells at VDD couple supply ripple into the stacks through the well junctions, about -54 dB at 1 kHz against a limit of 60 dB.
      - No switch well is tied to VDD. The switches are nfets in isolated p-wells, and the change of their on-resistance from 1.62 to 1.98 V times I_PTAT is budgeted (first cut below 100 Ω per stack).
      - The psrr row at every corner.
-     - planned: the isolated nfet switch generator (third step of the plan), the single-bit slope bench, the psrr row; not built yet
+     - passing in layout: every switch cell has its body and its deep n-well on pins of their own (BODY, DNW), and the on-resistance bench holds the deep n-well at 1.2 V, not at VDD; planned: the single-bit slope bench and the psrr row; not built yet
    * - B4, CI cannot finish in 60 minutes on 2 cores
      - serious
      - About 300 simulations of the RC-extracted bandgap (40 trim samples, 30 points for each of the ac, noise and op rows, 20 start-up transients and the faults) at 10 to 60 s each take more than an hour on two cores.
@@ -73,20 +73,20 @@ The state column names the run or test that covers a finding, or says planned.
      - serious
      - The zero-TC VREF1 of this core is about 1.224 V, not the 1.25 V the first plan assumed. A string designed for 1.25 V puts 1.000 V near tap 8 and leaves less trim range on one side.
      - Tap 16 is placed at a ratio of about 0.817, confirmed from the schematic's VREF1.
-     - The amp_code that the trim bench prints, expected within 16 ± 8 at tt.
-     - planned: the amp_code of the trim bench at tt; not built yet
+     - The amp_code that the trim bench prints, expected within 16 ± 8 at tt, and on paper tests/test_analysis.py::test_tap_ratio_for_one_volt and ::test_string_against_the_review.
+     - passing on paper: both tests pass in make pytest, and doc/sizing.rst (make sizing) puts tap 16 at a ratio of 0.8129 for the modelled VREF1 of 1.2302 V, amplitude code 16; planned: the amp_code of the trim bench at tt; not built yet
    * - O1, the core's noise and offset gain is about 19.5, not 11
      - serious
      - At tt, 27 °C and mid code (R3 = 26.9 kΩ, R_TEMP = 47.8 kΩ, Ra = Rb = 107.6 kΩ, R4 = 65 kΩ) the leg dividers give 0.449 and 0.361 and R4 against the legs gives 0.582, so β = 0.051. Every input-referred source is 1.77 times larger than budgeted, about 106 µVrms.
      - The hand analysis computes β from the leg network at every code and corner. The A1 pair is sized for that gain (first cut 3000 µm² per device), and the output filter pole moves down (O4).
-     - The sizing sheet's noise estimate compared with .noise at one point, and the noise row at every corner.
-     - planned: the ABBA pair generator (third step of the plan) and the noise row of signoff/bandgap.toml; not built yet
+     - β from the leg network at codes 0, 63.5 and 127 in doc/sizing.rst (tests/test_analysis.py::test_beta_against_the_review), the sizing sheet's noise estimate compared with .noise at one point, and the noise row at every corner.
+     - passing on paper: the test passes in make pytest (β = 0.0512 at the review's values), and doc/sizing.rst (make sizing) gives 1/β = 11.3, 18.2 and 26.8 at codes 0, 63.5 and 127; passing: the ABBA pair generator, with npair_w10l5_f60 at 3000 µm² of gate per device clean in drc, lvs and pex and meeting pair_offset in signoff run signoff/primitives.toml; planned: the .noise comparison and the noise row of signoff/bandgap.toml; not built yet
    * - O2, VREF cannot settle to 0.1 % in 100 µs through the tap and R_F
      - blocker
      - Tap 16 of a 2 µA string has a Thevenin resistance of 91.5 kΩ, so 100 pF charges with τ of at least 9.2 µs. With the bypass released after 30 µs, VREF is still 38 mV short and needs about 400 µs more through R_F (τ = 109 µs), and the bench prints 200.
      - VREF is charged in two phases, first by a follower of the selected tap (on only during start-up), then through the R_F bypass gate. The release delay is taken from the settling check at the worst corner, and the string current is kept as a knob.
-     - The start-up check in the sizing sheet, the startup row at every corner and crossing, and the fault "the R_F bypass gate at 20 x L".
-     - planned: the sizing sheet's start-up check, the startup row and the fault "the R_F bypass gate at 20 x L"; not built yet
+     - The start-up check in the sizing sheet (doc/sizing.rst, start-up, with tests/test_analysis.py::test_settling_against_the_review and ::test_startup_budget_adds_up), the startup row at every corner and crossing, and the fault "the R_F bypass gate at 20 x L".
+     - first cut: both tests pass in make pytest, and doc/sizing.rst (make sizing) opens the bypass 74 µs after the ramp begins at res high and -40 °C with a 2 µA string (57.5 µs at 4 µA); planned: the startup row and the fault "the R_F bypass gate at 20 x L"; not built yet
    * - O3, the start-up injector has the wrong sign or never releases
      - serious
      - A pfet sourcing into the gate of A1's output pfet turns the output off and leaves VREF1 at 0 V. A pfet sourcing 10 µA into VREF1 against a load of about 7 µA lifts VREF1 past its target, the sense of A1's output current reads zero, and VREF1 stays near 1.56 V.
@@ -97,8 +97,8 @@ The state column names the run or test that covers a finding, or says planned.
      - serious
      - Rejection of 60 dB at 1 kHz needs a loop gain of at least 57 dB (crossover near 0.69 MHz). Nodes A and B, driven from 48 and 39 kΩ with about 2.4 pF of gate, add poles at 1.37 and 1.71 MHz, so the crossover stays near 0.3 MHz and with β = 0.051 the rejection is near 53 dB.
      - A1's output stage is compensated with the output gate referenced to VDD. R_F moves to 5 to 10 MΩ (pole at 160 to 320 Hz), which adds about 15 dB at 1 kHz.
-     - The hand analysis of β, the poles, the margin and the 1 kHz rejection, compared with the ac bench at one point, and the psrr row at every corner.
-     - planned: the hand analysis of the loop, the ac bench comparison and the psrr row; not built yet
+     - The hand analysis of β, the poles, the margin and the 1 kHz rejection in doc/sizing.rst (tests/test_analysis.py::test_crossover_and_margin_against_one_pole_loop and ::test_rejection_against_hand_value), compared with the ac bench at one point, and the psrr row at every corner.
+     - first cut: both tests pass in make pytest, and doc/sizing.rst (make sizing) puts the sense-node poles at 0.38 to 2.3 MHz with 5.84 pF of gate, leaves 60° at the worst code with A1 at 2.84 MHz and estimates 58.1 to 65.6 dB at 1 kHz with plain Miller compensation, below 60 dB at code 127; planned: the ac bench comparison and the psrr row; not built yet
    * - S1, the R_F bypass may never open
      - serious
      - A stalled delay timer leaves the bypass closed. The startup row still passes, and .noise and .ac start from a DC point with R_F in circuit, while on the chip the filter is only the 92 kΩ tap with 100 pF (about 115 µVrms).

@@ -33,6 +33,8 @@ Every Python package that the project imports (klayout, numpy, scipy, pytest, sp
 
 `make check-layout` runs the library's own layout check, which proves that every shielded net has grounded metal on both sides and every PNP lies inside a closed p-tap ring on ground. It exits 0 when every item passes, 1 when one fails and 2 on an input it cannot read.
 
+`make sizing` writes `doc/sizing.rst`, the first-cut sizing sheet of the bandgap, from the hand analysis in `gwaith_cells/analysis.py`.
+
 The parameter sets are in `gwaith_cells/cellsets.toml`. The design notes are in `doc/design_notes.rst` and the table of the design review is in `doc/design_review.rst`.
 
 ## Folders
