@@ -15,11 +15,7 @@ OUTER = [(i, j) for j in (-1, 0, 1) for i in (-1, 0, 1) if (i, j) != CENTRE]
 
 
 def model_for(emitter):
-    for size, model in MODELS.items():
-        if abs(emitter - size) < 1e-6:
-            return model
-    sizes = " or ".join(f"{size:.2f}" for size in MODELS)
-    raise ValueError(f"emitter {emitter} um has no pnp_05v5 model that Magic extracts; use {sizes} um")
+    return tech.model_by_size(MODELS, emitter, "emitter", "pnp_05v5")
 
 
 def emitter_space():

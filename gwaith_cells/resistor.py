@@ -17,11 +17,7 @@ RING_GAP = 1.0         # resistor poly to the guard ring's tap
 
 
 def model_for(width):
-    for size, model in MODELS.items():
-        if abs(width - size) < 1e-6:
-            return model
-    sizes = ", ".join(f"{size:.2f}" for size in MODELS)
-    raise ValueError(f"segment width {width} um has no res_xhigh_po model that Magic extracts; use {sizes} um")
+    return tech.model_by_size(MODELS, width, "segment width", "res_xhigh_po")
 
 
 def min_length():

@@ -200,6 +200,15 @@ def check_kit(name):
     return name
 
 
+def model_by_size(models, size, what, device):
+    """The kit model drawn at one of the sizes that Magic extracts to it."""
+    for drawn, model in models.items():
+        if abs(size - drawn) < 1e-6:
+            return model
+    sizes = ", ".join(f"{drawn:.2f}" for drawn in models)
+    raise ValueError(f"{what} {size} um has no {device} model that Magic extracts; use one of {sizes} um")
+
+
 def snap(value):
     """Round up to the manufacturing grid."""
     steps = round(value / GRID, 6)
