@@ -524,7 +524,7 @@ The sizing sheet takes A1's flicker noise from ``benches/flicker.sp``, which run
 CI time
 -------
 
-Each step was measured on a clean clone under ``taskset -c 0,1``, after the MOS mirrors were added; the steps inside ``make test`` were then timed one by one with ``make pytest``, ``make wires``, ``make check-layout`` and ``make signoff`` in the same clone. The whole of ``.ci/run`` took 64 s, against the limit of 60 minutes.
+Each step was measured on a clean clone under ``taskset -c 0,1``, after the ABBA pairs, the isolated switches and the hand analysis were added; the steps inside ``make test`` were then timed one by one with ``make pytest``, ``make wires``, ``make check-layout`` and ``make signoff`` in the same clone. The whole of ``.ci/run`` took 144 s, against the limit of 60 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -533,20 +533,20 @@ Each step was measured on a clean clone under ``taskset -c 0,1``, after the MOS 
      - time (s)
      - contents
    * - apt
-     - 4
+     - 2
      - make, patch, rsync, python3-venv (already installed)
    * - build
-     - 23
-     - virtual environment and pip install, then the 21 cells (0.4 s)
+     - 26
+     - virtual environment and pip install, then the 27 cells (1.1 s)
    * - pytest
-     - 1.9
-     - 206 cases
+     - 5.0
+     - 368 cases
    * - wires
-     - 2.6
+     - 3.8
      - signoff extract of the six rings and three routes
    * - check-layout
      - 0.3
      - the own layout check on six cells
    * - signoff primitives
-     - 32
-     - drc, lvs and pex of 21 cells, the pnp, res and mirror benches at three corners, 40 mismatch samples of the mirror bench for its stretch row, three faults
+     - 100
+     - drc, lvs and pex of 27 cells, the pnp, res, mirror and pair benches at three corners, 40 mismatch samples each of the mirror and pair benches for their stretch rows, three faults
