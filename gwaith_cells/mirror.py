@@ -1,6 +1,6 @@
 from . import tech
 from .draw import Canvas, Drawn, subckt
-from .mos import RING_GAP, Row, guard, poly_contact
+from .mos import RING_GAP, Row, guard, poly_contact, via_pad
 
 R = tech.RULES
 MAX_ELEMENTS = 48      # two-finger elements in one row, dummies included
@@ -98,16 +98,13 @@ def mirror(name, kind, w, l, fingers, ratios, dummies=1, lvt=False, kit=tech.KIT
         middle = (x0 + x1) / 2
         level = levels[unit]
         canvas.box("met1", x0, li_bottom - R["m1.5"], x1, level)
-        canvas.box("met1", middle - pad / 2, level - pad / 2, middle + pad / 2, level + pad / 2)
-        canvas.box("via", middle - R["via.1a"] / 2, level - R["via.1a"] / 2,
-                   middle + R["via.1a"] / 2, level + R["via.1a"] / 2)
+        via_pad(canvas, middle, level)
         reach[unit].append(middle)
 
     # GATE TO THE INPUT BUS
     gate_y = (bus[0] + bus[1]) / 2
     canvas.box("met1", pad_x - pad / 2, gate_y - pad / 2, pad_x + pad / 2, levels["IN"] + pad / 2)
-    canvas.box("via", pad_x - R["via.1a"] / 2, levels["IN"] - R["via.1a"] / 2,
-               pad_x + R["via.1a"] / 2, levels["IN"] + R["via.1a"] / 2)
+    via_pad(canvas, pad_x, levels["IN"])
 
     # GUARD RING
     opening = (pad_x - pad / 2 - RING_GAP, rail[0] - RING_GAP, row.x1 + RING_GAP,

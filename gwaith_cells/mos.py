@@ -123,6 +123,14 @@ def poly_contact(canvas, x, y):
     return pad
 
 
+def via_pad(canvas, x, y):
+    """A via cut on its met1 landing pad, centred on x, y."""
+    pad = tech.snap(R["via.1a"] + 2 * R["via.5a"])
+    canvas.box("met1", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+    half = R["via.1a"] / 2
+    canvas.box("via", x - half, y - half, x + half, y + half)
+
+
 def guard(canvas, kind, x0, y0, x1, y1):
     """p-tap ring for an nfet, n-well and n-tap ring for a pfet, around the opening."""
     width = min_tap_width()

@@ -1,6 +1,6 @@
 from . import tech
 from .draw import Canvas, Drawn, subckt
-from .mos import RING_GAP, Row, guard, poly_contact
+from .mos import RING_GAP, Row, guard, poly_contact, via_pad
 from .rings import min_tap_width
 
 R = tech.RULES
@@ -118,9 +118,7 @@ def pair(name, kind, w, l, fingers, rows=2, dummies=1, lvt=False, kit=tech.KIT):
             level = levels[net]
             inner = li_top + R["m1.5"] if row.down else li_bottom - R["m1.5"]
             canvas.box("met1", x0, inner, x1, level)
-            canvas.box("met1", middle - pad / 2, level - pad / 2, middle + pad / 2, level + pad / 2)
-            canvas.box("via", middle - R["via.1a"] / 2, level - R["via.1a"] / 2,
-                       middle + R["via.1a"] / 2, level + R["via.1a"] / 2)
+            via_pad(canvas, middle, level)
             reach[net].append(middle)
         for net, level in levels.items():
             canvas.box("met2", min(reach[net]) - pad / 2, level - LEAD / 2, verticals[net] + pad / 2, level + LEAD / 2)
@@ -136,7 +134,7 @@ def pair(name, kind, w, l, fingers, rows=2, dummies=1, lvt=False, kit=tech.KIT):
         x = verticals[net]
         canvas.box("met1", x - pad / 2, min(track_levels[net]) - pad / 2, x + pad / 2, max(track_levels[net]) + pad / 2)
         for level in track_levels[net]:
-            canvas.box("via", x - R["via.1a"] / 2, level - R["via.1a"] / 2, x + R["via.1a"] / 2, level + R["via.1a"] / 2)
+            via_pad(canvas, x, level)
 
     # BODY TAPS BETWEEN ROW PAIRS
     # a contacted tap strip runs across the cell between the track groups of two row pairs, so that
@@ -169,7 +167,7 @@ def pair(name, kind, w, l, fingers, rows=2, dummies=1, lvt=False, kit=tech.KIT):
     gate_b_y = (min(heads_y) + max(heads_y)) / 2
     gate_a_y = (lowest + highest) / 2
     for net, x, gate_y, reach in (("GB", gate_b, gate_b_y, outside), ("GA", pad_x, gate_a_y, opening[0] - width - 0.5)):
-        canvas.box("via", x - R["via.1a"] / 2, gate_y - R["via.1a"] / 2, x + R["via.1a"] / 2, gate_y + R["via.1a"] / 2)
+        via_pad(canvas, x, gate_y)
         canvas.box("met2", x - pad / 2 if reach > x else x + pad / 2, gate_y - LEAD / 2, reach, gate_y + LEAD / 2)
         stub = (reach - LEAD, reach) if reach > x else (reach, reach + LEAD)
         canvas.pin(net, "met2", stub[0], gate_y - LEAD / 2, stub[1], gate_y + LEAD / 2, f"gate {net[1]}")

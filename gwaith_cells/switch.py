@@ -1,6 +1,6 @@
 from . import tech
 from .draw import Canvas, Drawn, subckt
-from .mos import RING_GAP, Row, poly_contact
+from .mos import RING_GAP, Row, poly_contact, via_pad
 from .rings import draw_tap_ring, min_tap_width
 
 R = tech.RULES
@@ -65,8 +65,7 @@ def isolated_nfet_switch(name, w, l, fingers, lvt=False, kit=tech.KIT):
         canvas.pin(net, "met2", outside - lead, level[0], outside, level[1],
                    "source, lower terminal" if net == "S" else "drain, upper terminal")
     gate_y = (bus[0] + bus[1]) / 2
-    canvas.box("via", pad_x - R["via.1a"] / 2, gate_y - R["via.1a"] / 2, pad_x + R["via.1a"] / 2, gate_y + R["via.1a"] / 2)
-    canvas.box("met1", pad_x - pad / 2, gate_y - pad / 2, pad_x + pad / 2, gate_y + pad / 2)
+    via_pad(canvas, pad_x, gate_y)
     canvas.box("met2", left, gate_y - lead / 2, pad_x + pad / 2, gate_y + lead / 2)
     canvas.pin("G", "met2", left, gate_y - lead / 2, left + lead, gate_y + lead / 2, "gate")
     canvas.pin("BODY", "met1", opening[0] - body, opening[1], opening[0], opening[3], "p-well")
