@@ -418,6 +418,8 @@ pair_offset
 
 In ``signoff run signoff/primitives.toml`` the nine offsets at tt, ss and ff lie between -2.4e-5 and +3.2e-6 mV, against the limit of ±0.5 mV. With ``--schematic`` at tt the three offsets are below 2e-7 mV, so the extracted residue is the wiring. As a second measurement at ss, a DC sweep of a common offset from -40 to +40 mV in 20 µV steps with ``meas ... when`` gave 6.46e-7, -3.357e-6 and 2.649e-6 mV, against 6.42e-7, -3.357e-6 and 2.644e-6 mV from the search. The sweep took four minutes a run and the search nine seconds, which is why the bench keeps the search.
 
+The [[fault]] pair_search_never_steps (tests/faults/pair_search_never_steps.patch) stops the search before its first step, so every gate offset stays at its first guess of 1 mV and the convergence test voids the run. signoff counts a fault as caught only where a row goes from pass to fail, and takes a voided run as an error, so ``signoff run`` reports this fault as not caught. It stays in the configuration as a listed miss, with a 'tool:' row in signoff/pending.
+
 The stretch row pair_mismatch is not measured, for the same reason as mirror_mismatch: the bench prints three values a sample. From the 40 tt samples of the same run (per-sample logs under build/signoff/primitives/spec/pair), every search converged, and the spread of each pair's offset is:
 
 .. list-table::
