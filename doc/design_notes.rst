@@ -526,7 +526,7 @@ The sizing sheet takes A1's flicker noise from ``benches/flicker.sp``, which run
 CI time
 -------
 
-Each step was measured on a clean clone under ``taskset -c 0,1``, after the ABBA pairs, the isolated switches and the hand analysis were added; the steps inside ``make test`` were then timed one by one with ``make pytest``, ``make wires``, ``make check-layout`` and ``make signoff`` in the same clone. The whole of ``.ci/run`` took 144 s, against the limit of 60 minutes.
+Each step was measured on a clean clone under ``taskset -c 0,1``, after the ABBA pairs, the isolated switches, the hand analysis and the pair bench fault were added; the steps inside ``make test`` were then timed one by one with ``make pytest``, ``make wires``, ``make check-layout`` and ``make signoff`` in the same clone. The whole of ``.ci/run`` took 140 s, against the limit of 60 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -541,7 +541,7 @@ Each step was measured on a clean clone under ``taskset -c 0,1``, after the ABBA
      - 26
      - virtual environment and pip install, then the 27 cells (1.1 s)
    * - pytest
-     - 5.0
+     - 6.1
      - 368 cases
    * - wires
      - 3.8
@@ -551,4 +551,4 @@ Each step was measured on a clean clone under ``taskset -c 0,1``, after the ABBA
      - the own layout check on six cells
    * - signoff primitives
      - 100
-     - drc, lvs and pex of 27 cells, the pnp, res, mirror and pair benches at three corners, 40 mismatch samples each of the mirror and pair benches for their stretch rows, three faults
+     - drc, lvs and pex of 27 cells, the pnp, res, mirror and pair benches at three corners, 40 mismatch samples each of the mirror and pair benches for their stretch rows, four faults
