@@ -1,6 +1,6 @@
 from . import tech
 from .draw import Canvas, Drawn, subckt
-from .mos import RING_GAP, Row, guard, poly_contact, via_pad
+from .mos import RING_GAP, VIA_PAD, Row, guard, poly_contact, via_pad
 
 R = tech.RULES
 MAX_ELEMENTS = 48      # two-finger elements in one row, dummies included
@@ -76,8 +76,7 @@ def mirror(name, kind, w, l, fingers, ratios, dummies=1, lvt=False, kit=tech.KIT
         poly_contact(canvas, (row.centre(group[0]) + row.centre(group[-1])) / 2, contact_y)
 
     # SOURCES AND DUMMY DRAINS DOWN TO THE RAIL
-    li_bottom = bottom + R["licon.5c"] - R["li.5"]
-    li_top = top - R["licon.5c"] + R["li.5"]
+    li_bottom, li_top = row.li_bottom, row.li_top
     for region in row.sources:
         x0, x1 = row.strip_x(region)
         canvas.box("met1", x0, rail[1], x1, li_top + R["m1.5"])
@@ -90,7 +89,7 @@ def mirror(name, kind, w, l, fingers, ratios, dummies=1, lvt=False, kit=tech.KIT
     lead = 0.4
     pitch = lead + 0.4
     levels = {unit: top + 1.4 + k * pitch for k, unit in enumerate(units)}
-    pad = tech.snap(R["via.1a"] + 2 * R["via.5a"])
+    pad = VIA_PAD
     reach = {unit: [pad_x] if unit == "IN" else [] for unit in units}
     for index in active:
         unit = units[sequence[index]]

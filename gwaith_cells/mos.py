@@ -10,6 +10,7 @@ MODELS = {
     ("pfet", True): "sky130_fd_pr__pfet_01v8_lvt",
 }
 RING_GAP = 0.5         # devices and wiring to the inner edge of the guard ring
+VIA_PAD = tech.snap(R["via.1a"] + 2 * R["via.5a"])   # met1 landing pad of one via
 
 
 def model_for(kind, lvt=False):
@@ -50,6 +51,8 @@ class Row:
         self.model = model_for(kind, lvt)
         self.elements = list(elements)
         self.y0, self.y1 = y0, y0 + w
+        self.li_bottom = y0 + R["licon.5c"] - R["li.5"]      # ends of the li1 strips on the row
+        self.li_top = self.y1 - R["licon.5c"] + R["li.5"]
         inner, outer = inner_sd(), outer_sd()
 
         # region edges along the row: S g D g S g D g S ...
@@ -85,7 +88,7 @@ class Row:
             half = R["licon.1"] / 2
             canvas.cuts("licon1", middle - half, self.y0, middle + half, self.y1,
                         R["licon.1"], R["licon.2"], (0.0, R["licon.5c"]))
-            li = (middle - half, self.y0 + R["licon.5c"] - R["li.5"], middle + half, self.y1 - R["licon.5c"] + R["li.5"])
+            li = (middle - half, self.li_bottom, middle + half, self.li_top)
             canvas.box("li1", *li)
             canvas.cuts("mcon", *li, R["ct.1"], R["ct.2"], 0.0)
 
@@ -125,8 +128,7 @@ def poly_contact(canvas, x, y):
 
 def via_pad(canvas, x, y):
     """A via cut on its met1 landing pad, centred on x, y."""
-    pad = tech.snap(R["via.1a"] + 2 * R["via.5a"])
-    canvas.box("met1", x - pad / 2, y - pad / 2, x + pad / 2, y + pad / 2)
+    canvas.box("met1", x - VIA_PAD / 2, y - VIA_PAD / 2, x + VIA_PAD / 2, y + VIA_PAD / 2)
     half = R["via.1a"] / 2
     canvas.box("via", x - half, y - half, x + half, y + half)
 

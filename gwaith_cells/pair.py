@@ -1,6 +1,6 @@
 from . import tech
 from .draw import Canvas, Drawn, subckt
-from .mos import RING_GAP, Row, guard, poly_contact, via_pad
+from .mos import RING_GAP, VIA_PAD, Row, guard, poly_contact, via_pad
 from .rings import min_tap_width
 
 R = tech.RULES
@@ -38,7 +38,7 @@ def pair(name, kind, w, l, fingers, rows=2, dummies=1, lvt=False, kit=tech.KIT):
     pattern = order(rows, fingers // (2 * rows))
     rail = "VSS" if kind == "nfet" else "NW"
     canvas = Canvas(name, kit)
-    pad = tech.snap(R["via.1a"] + 2 * R["via.5a"])
+    pad = VIA_PAD
     head = tech.snap(R["licon.1"] + 2 * R["licon.8a"])
     tracks = ["S", "DA", "DB"]
     nets = {0: "DA", 1: "DB", None: "S"}
@@ -63,8 +63,7 @@ def pair(name, kind, w, l, fingers, rows=2, dummies=1, lvt=False, kit=tech.KIT):
     gate_a_points, gate_b_points, track_levels = [], [], {net: [] for net in tracks}
     for row in drawn_rows:
         top, bottom = row.y1, row.y0
-        li_top = top - R["licon.5c"] + R["li.5"]
-        li_bottom = bottom + R["licon.5c"] - R["li.5"]
+        li_top, li_bottom = row.li_top, row.li_bottom
         # the gap side of the row holds the gate heads, the other side the tracks
         sign = 1 if row.down else -1
         edge = top if row.down else bottom
@@ -139,13 +138,12 @@ def pair(name, kind, w, l, fingers, rows=2, dummies=1, lvt=False, kit=tech.KIT):
     # BODY TAPS BETWEEN ROW PAIRS
     # a contacted tap strip runs across the cell between the track groups of two row pairs, so that
     # no diffusion lies further than LU.2 from a tap, and meets the guard ring at both ends
-    implant = "psdm" if kind == "nfet" else "nsdm"
+    implant, grow = ("psdm", R["psd.5a"]) if kind == "nfet" else ("nsdm", R["nsd.5a"])
     tap_width = min_tap_width()
     for lower, upper in zip(drawn_rows[1:-1:2], drawn_rows[2::2]):
         middle = (lower.y1 + upper.y0) / 2
         strip = (pad_x - pad / 2 - RING_GAP, middle - tap_width / 2, end + RING_GAP, middle + tap_width / 2)
         canvas.box("tap", *strip)
-        grow = R["psd.5a"]
         canvas.box(implant, strip[0], strip[1] - grow, strip[2], strip[3] + grow)
         canvas.box("li1", *strip)
         canvas.cuts("licon1", *strip, R["licon.1"], R["licon.2"], (R["licon.2"], R["licon.7"]))

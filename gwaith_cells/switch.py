@@ -1,6 +1,6 @@
 from . import tech
 from .draw import Canvas, Drawn, subckt
-from .mos import RING_GAP, Row, poly_contact, via_pad
+from .mos import RING_GAP, VIA_PAD, Row, poly_contact, via_pad
 from .rings import draw_tap_ring, min_tap_width
 
 R = tech.RULES
@@ -14,9 +14,8 @@ def isolated_nfet_switch(name, w, l, fingers, lvt=False, kit=tech.KIT):
     canvas = Canvas(name, kit)
     row = Row(canvas, "nfet", bool(lvt), w, l, [0] * (fingers // 2))
     top, bottom = row.y1, row.y0
-    li_bottom = bottom + R["licon.5c"] - R["li.5"]
-    li_top = top - R["licon.5c"] + R["li.5"]
-    pad = tech.snap(R["via.1a"] + 2 * R["via.5a"])
+    li_bottom, li_top = row.li_bottom, row.li_top
+    pad = VIA_PAD
     lead = 0.4
 
     # GATE
