@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {A1: nfet input pair, split-length pfet_01v8_lvt load, compensation from OUT through 6.8 pF and 60 kohm into the load's inner node} -20 -200 0 0 0.3 0.3 {}
+T {A1: nfet input pair, split-length pfet_01v8_lvt load, Miller compensation of 10.2 pF from OUT into the output device's gate} -20 -200 0 0 0.3 0.3 {}
 T {INM (node A) drives the diode side, so OUT falls when V(A) rises above V(B)} -20 -160 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -100 0 0 {name=p1 lab=INP}
 C {ipin.sym} -200 -70 0 0 {name=p2 lab=INM}
@@ -38,11 +38,10 @@ C {lab_pin.sym} 780 80 0 1 {name=l_DRIVE_S lab=VDD}
 C {lab_pin.sym} 780 -60 0 1 {name=l_DRIVE_NW lab=VDD}
 C {mim_w29_2x1.sym} 600 400 0 0 {name=COMP}
 C {lab_pin.sym} 740 400 0 1 {name=l_COMP_TOP lab=OUT}
-C {lab_pin.sym} 740 420 0 1 {name=l_COMP_BOT lab=cz}
+C {lab_pin.sym} 740 420 0 1 {name=l_COMP_BOT lab=nd2}
 C {mim_w29_2x1.sym} 600 500 0 0 {name=COMP2}
 C {lab_pin.sym} 740 500 0 1 {name=l_COMP2_TOP lab=OUT}
-C {lab_pin.sym} 740 520 0 1 {name=l_COMP2_BOT lab=cz}
-C {res_w069_rz.sym} 600 650 0 0 {name=RZ}
-C {lab_pin.sym} 580 650 0 0 {name=l_RZ_A0 lab=cz}
-C {lab_pin.sym} 780 650 0 1 {name=l_RZ_B0 lab=m2}
-C {lab_pin.sym} 740 710 0 1 {name=l_RZ_VSS lab=VSS}
+C {lab_pin.sym} 740 520 0 1 {name=l_COMP2_BOT lab=nd2}
+C {mim_w29_2x1.sym} 600 600 0 0 {name=COMP3}
+C {lab_pin.sym} 740 600 0 1 {name=l_COMP3_TOP lab=OUT}
+C {lab_pin.sym} 740 620 0 1 {name=l_COMP3_BOT lab=nd2}

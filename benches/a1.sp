@@ -21,6 +21,7 @@ Rinm inm_src inm 55k
 X_a1 inp inm out ib vdd 0 a1
 Rcore out 0 185k
 Ccore out 0 2p
+Ikick 0 out pulse(0 50n 2u 10n 10n 1u 1)
 * the unity feedback also holds with OUT at 0 V, the off state; the guess starts every solve near VREF1
 .nodeset v(out)=1.224
 
@@ -66,6 +67,15 @@ let gain = v(out) / v(inm_src)
 let gain_db = db(gain)
 meas ac gain_high_db find gain_db at = 10
 print gain_high_db
+
+* RINGING AFTER A KICK
+* 50 fC into OUT with the feedback still open above DC: A1's own loop through its compensation must
+* settle, which the loop bench's margin takes for granted
+tran 0.1u 20u 0 0.25u
+meas tran ring_high max v(out) from=12u to=20u
+meas tran ring_low min v(out) from=12u to=20u
+let ring_mv = 1000 * (ring_high - ring_low)
+print ring_mv
 
 .endc
 .end

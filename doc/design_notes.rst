@@ -1333,7 +1333,43 @@ A1 alone was compensated with 3.40 pF from OUT into the load's inner node (Ampli
      - 28.0 (a second crossing near 1.5 MHz)
      - 62.6
 
-The rejection at 1 kHz falls with the capacitor, because the loop gain at 1 kHz falls with the crossover, while the series resistor adds a zero that returns the phase without taking loop gain at 1 kHz. 80 kΩ left 54.9° at tt, 27 °C, but the first run of the loop bench at every point (``signoff sim signoff/bandgap.toml loop --corner tt,ss,ff,sf,fs --schematic``) found a second crossing near 2 MHz with a negative margin at -40 °C (tt and sf at 1.62 V, ss at both supplies), where the zero and the high-frequency path through the capacitor lift the loop gain back above one. The same decks at those points with 40 and 60 kΩ had no second crossing and margins of 39.6 to 41.4° and 43.0 to 45.7° at the worst code, with an ideal resistor in place of the segment. A1 therefore carries two mim_w29_2x1 (6.80 pF) in series with res_w069_rz, a new set of one 0.69 x 20.56 µm segment (60.0 kΩ at tt by the card), from OUT into the inner node of the load's output unit. res_w069_rz is signed off in ``signoff run signoff/primitives.toml`` (DRC, LVS, PEX).
+The rejection at 1 kHz falls with the capacitor, because the loop gain at 1 kHz falls with the crossover, while the series resistor adds a zero that returns the phase without taking loop gain at 1 kHz. 80 kΩ left 54.9° at tt, 27 °C, but the first run of the loop bench at every point (``signoff sim signoff/bandgap.toml loop --corner tt,ss,ff,sf,fs --schematic``) found a second crossing near 2 MHz with a negative margin at -40 °C (tt and sf at 1.62 V, ss at both supplies), where the zero and the high-frequency path through the capacitor lift the loop gain back above one. The same decks at those points with 40 and 60 kΩ had no second crossing and margins of 39.6 to 41.4° and 43.0 to 45.7° at the worst code, with an ideal resistor in place of the segment. A1 then carried two mim_w29_2x1 (6.80 pF) in series with res_w069_rz, a new set of one 0.69 x 20.56 µm segment (60.0 kΩ at tt by the card), from OUT into the inner node of the load's output unit, until the transient below showed A1's own loop unstable. res_w069_rz is signed off in ``signoff run signoff/primitives.toml`` (DRC, LVS, PEX).
+
+A1's own loop
+~~~~~~~~~~~~~
+
+The compensation above left A1 with a loop of its own, from OUT through the capacitors and res_w069_rz into the load's inner node and through the output device back to OUT. That loop is unstable at the light load that VREF1 presents, and the loop bench cannot see it: Tian's method cuts A1's OUT from VREF1 and keeps the inner loop closed, so the return ratio it measures belongs to a system that is already unstable, and its Bode margin means nothing. A transient found it while the start-up was drawn (issue 14). From the operating point at tt, 27 °C, 1.62 V, a 50 nA pulse of 1 µs into VREF1 grew into a steady swing of VREF1 from 1.02 to 1.47 V in the netlist of commit ae4c385 (ngspice on probe decks built from that netlist, not kept). A1 alone in the a1 bench's feedback, which is open above DC, with the same kick on OUT, swung from 0.92 to 1.54 V. VREF, behind R_F and 100 pF, drifts to the swing's mean, 0.1 to 1.6 % from its operating point, so every DC row of the bandgap was computed for a state that the circuit does not hold.
+
+Probe decks on that netlist, each kicked the same way, the swing read from 15 to 25 µs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - bandgap, tt, 27 °C, 1.62 V
+     - A1 alone
+   * - none (6.8 pF and 60 kΩ into the inner node)
+     - swings 1.02 to 1.47 V
+     - swings 0.92 to 1.54 V
+   * - 60 kΩ shorted
+     - swings
+     - not run
+   * - 13.6 pF
+     - swings
+     - not run
+   * - 180 kΩ in place of 60 kΩ
+     - settles
+     - swings 0.87 to 1.52 V
+   * - 10, 20 and 30 pF on VREF1
+     - rings by 1.7 mV peak to peak after 15 µs, settles, settles
+     - not run
+   * - 6.8 pF from OUT to the output device's gate (Miller)
+     - settles
+     - settles to within 1 µV
+
+A1 therefore carries plain Miller compensation from OUT into the gate of its output device, three mim_w29_2x1 (10.2 pF) without a series resistor: the right-half-plane zero sits at the output device's transconductance over 10.2 pF, above 1 MHz, while the loop crosses over at 23 to 46 kHz. With two of them (6.8 pF) the loop bench gave 43.8 to 56.4°, four points below 45° at -40 °C, and 48.6 to 58.2 dB at 1 kHz; the third trades about 4 dB of rejection for 10°. A series resistor of 60 kΩ lifted the margin further on a probe of the same netlist, but its inner node has no DC path other than the resistor, and a later netlist's temperature sweeps settled on states far outside the supply through it (the kit's res_xhigh_po body turns negative at a high voltage across it), so it is left out. res_w069_rz stays a signed-off set of the library and is no longer placed. The new row a1_ring of ``signoff/bandgap.toml`` holds the a1 bench's kick: A1 with its feedback open above DC, 50 fC into OUT, and the output's swing from 10 to 18 µs after the kick, at most 0.1 mV at five corners, -40, 27 and 125 °C and 1.62 V. The same kick on the indirect compensation above gives a swing of 0.62 V with 60 kΩ and 0.65 V with 180 kΩ at tt, 27 °C.
+
+With Miller compensation the output device's gate follows VREF1 above the loop's crossover rather than VDD, so the supply rejection at 1 kHz falls to the loop gain there, as the architecture expected of plain Miller compensation. A further 6.8 pF from VDD to that gate, to hold it to the supply, gave 47.9 dB against 48.6 dB at ff, 125 °C, 1.62 V with the 6.8 pF form (probe deck, not kept), so it is not placed.
 
 Benches
 ~~~~~~~
@@ -1349,7 +1385,7 @@ A1's bias still comes from an ideal 1 µA source in the benches, and the start-u
 Results
 ~~~~~~~
 
-Each bench at the 30 points of the lock (five corners, -40, 27 and 125 °C, 1.62 and 1.98 V), on the schematic with the final compensation (``signoff sim signoff/bandgap.toml BENCH --corner tt,ss,ff,sf,fs --schematic``):
+Each bench at the 30 points of the lock (five corners, -40, 27 and 125 °C, 1.62 and 1.98 V), on the schematic (``signoff sim signoff/bandgap.toml BENCH --corner tt,ss,ff,sf,fs --schematic``). The table is of the indirect compensation, which A1's own loop makes unstable (above); the loop rows and the rejection with the Miller compensation follow it.
 
 .. list-table::
    :header-rows: 1
@@ -1390,6 +1426,8 @@ Each bench at the 30 points of the lock (five corners, -40, 27 and 125 °C, 1.62
      - sf, -40 °C, 1.98 V
      - 38.0 to 92.9 µVrms
      - 12 of 30 (tt and ff at -40 °C, ff at 27 °C, every sf point)
+
+With the Miller compensation of 10.2 pF (``signoff sim signoff/bandgap.toml loop --schematic`` and ``ac``, all 30 points): loop_margin_load 54.1° (fs, -40 °C, 1.98 V) to 63.2° and loop_margin_open 54.0 to 63.2°, every point met, with the crossover at 23 to 46 kHz; psrr 45.7 dB (ff, 125 °C, 1.62 V) to 53.6 dB, every point below 60 dB, 50.1 dB at tt, 27 °C, 1.62 V; psrr_1m 81.7 dB or more. The noise bench with 6.8 pF gave the same 38.0 to 92.9 µVrms as the table, since the compensation does not touch the PNPs' flicker noise.
 
 The 100 pF on VREF sits behind R_F's 10 MΩ and changes the margin by less than 0.02°. The margin is least at -40 °C and code 127 and grows to about 59° at 125 °C; 29 of the 30 points meet 45°.
 

@@ -44,7 +44,7 @@ The state column names the run or test that covers a finding, or says planned.
      - The amplitude tree carries no DC current, so a 20 x L gate there changes only the settling. A 20 x L TC switch is partly absorbed by the trim of each sample.
      - The TC-switch fault is run as the specification names it and, if it is not caught, stays a listed miss with its figures. A second fault (the R_F bypass gate at 20 x L) must fail the startup row. The trim bench clamps Eq. 6 to 0..127 and reports ΔS near zero as an error.
      - The faults "one TC bypass switch, on at the nominal code, at 20 x L" (vref_low or vref_high) and "the R_F bypass gate at 20 x L" (startup), and the trim arithmetic's pytest cases of a clamped code and of ΔS = 0 (tests/test_trim.py::test_code_clamps_to_range and ::test_step_near_zero_or_reversed_fails).
-     - passing: both trim tests pass in make pytest; built: the fault tc_switch_long in signoff/bandgap.toml (tests/faults/tc_switch_long.patch, bit 5 of stack A at 20 x L), a listed miss in signoff/pending because spec:vref_low fails without it: at tt without mismatch it moves the trim to code 69 (65 clean), tc to 25.9 ppm/°C (18.5) and vref_min to 0.99416 V (0.99735), and the change from 1.62 to 1.98 V to 0.294 % (0.025 %) (signoff sim signoff/bandgap.toml trim --corner tt --samples 0 --schematic on a patched copy); planned: the fault 'the R_F bypass gate at 20 x L'; not built yet
+     - passing: both trim tests pass in make pytest; built: the fault tc_switch_long in signoff/bandgap.toml (tests/faults/tc_switch_long.patch, bit 5 of stack A at 20 x L), first a listed miss in signoff/pending because spec:vref_low failed without it: at tt without mismatch it moves the trim to code 69 (65 clean), tc to 25.9 ppm/°C (18.5) and vref_min to 0.99416 V (0.99735), and the change from 1.62 to 1.98 V to 0.294 % (0.025 %) (signoff sim signoff/bandgap.toml trim --corner tt --samples 0 --schematic on a patched copy); caught with A1's Miller compensation, where the clean copy meets vref_low at tt over 40 samples (least 0.99501 V) and the patched copy gives 0.99235 to 0.99576 V, 31 of 40 below 0.995 V (signoff sim signoff/bandgap.toml trim --schematic on a patched copy); planned: the fault 'the R_F bypass gate at 20 x L'; not built yet
    * - B1, noise misses the limit at the first-cut point
      - blocker
      - About 30 nV/√Hz at A1's input, times a noise gain of 11 and 0.817 at the tap, over the 17 kHz pole of 90 kΩ and 100 pF, gives about 45 µVrms. Flicker noise of a 300 µm² pair adds about 30 µVrms, so the total is over 60 µVrms.
@@ -98,7 +98,7 @@ The state column names the run or test that covers a finding, or says planned.
      - Rejection of 60 dB at 1 kHz needs a loop gain of at least 57 dB (crossover near 0.69 MHz). Nodes A and B, driven from 48 and 39 kΩ with about 2.4 pF of gate, add poles at 1.37 and 1.71 MHz, so the crossover stays near 0.3 MHz and with β = 0.051 the rejection is near 53 dB.
      - A1's output stage is compensated with the output gate referenced to VDD. R_F moves to 5 to 10 MΩ (pole at 160 to 320 Hz), which adds about 15 dB at 1 kHz.
      - The hand analysis of β, the poles, the margin and the 1 kHz rejection in doc/sizing.rst (tests/test_analysis.py::test_crossover_and_margin_against_one_pole_loop and ::test_rejection_against_hand_value), compared with the ac bench at one point, and the psrr row at every corner.
-     - first cut: both tests pass in make pytest, and doc/sizing.rst (make sizing) puts the sense-node poles at 0.38 to 2.3 MHz with 5.84 pF of gate, leaves 60° at the worst code with A1 at 2.84 MHz and estimates 58.1 to 65.6 dB at 1 kHz with plain Miller compensation, below 60 dB at code 127; built: A1 (bandgap/a1.sch) takes its compensation from OUT into the inner node of its split-length load, so no capacitor ties the output device's gate to VREF1; benches/a1.sp (signoff sim signoff/bandgap.toml a1) finds 11.2 pF of gate on each input device, nearly twice the sheet's 5.84 pF; built: A1 takes 6.80 pF in series with 60 kΩ (res_w069_rz) from OUT into the load's inner node, chosen on probe decks against the sense-node poles of 11.2 pF of gate; the loop_margin_load and loop_margin_open rows (benches/loop.sp, Tian's method on build/bandgap/bandgap_loop.spice, signoff sim signoff/bandgap.toml loop --corner tt,ss,ff,sf,fs --schematic) give 43.8 to 59.6°, 29 of 30 points at 45° or more, the least at sf, -40 °C, 1.98 V; compared: the ac bench gives 68.1, 63.9 and 62.6 dB at 1 kHz at tt, 27 °C, 1.8 V against the sheet's 65.6, 61.4 and 58.1 dB; missed: the psrr row, 52.3 dB at worst (see B3)
+     - first cut: both tests pass in make pytest, and doc/sizing.rst (make sizing) puts the sense-node poles at 0.38 to 2.3 MHz with 5.84 pF of gate, leaves 60° at the worst code with A1 at 2.84 MHz and estimates 58.1 to 65.6 dB at 1 kHz with plain Miller compensation, below 60 dB at code 127; built: A1 (bandgap/a1.sch) takes its compensation from OUT into the inner node of its split-length load, so no capacitor ties the output device's gate to VREF1; benches/a1.sp (signoff sim signoff/bandgap.toml a1) finds 11.2 pF of gate on each input device, nearly twice the sheet's 5.84 pF; built: A1 takes 6.80 pF in series with 60 kΩ (res_w069_rz) from OUT into the load's inner node, chosen on probe decks against the sense-node poles of 11.2 pF of gate; the loop_margin_load and loop_margin_open rows (benches/loop.sp, Tian's method on build/bandgap/bandgap_loop.spice, signoff sim signoff/bandgap.toml loop --corner tt,ss,ff,sf,fs --schematic) give 43.8 to 59.6°, 29 of 30 points at 45° or more, the least at sf, -40 °C, 1.98 V; compared: the ac bench gives 68.1, 63.9 and 62.6 dB at 1 kHz at tt, 27 °C, 1.8 V against the sheet's 65.6, 61.4 and 58.1 dB; missed: the psrr row, 52.3 dB at worst (see B3); found unstable: A1's own loop through that compensation oscillates at the light load of VREF1 (a 50 fC kick into VREF1 at tt, 27 °C, 1.62 V grew into a swing of 1.02 to 1.47 V), which the loop bench's margin could not show because its cut keeps that loop closed (doc/design_notes.rst, A1's own loop); built: A1 now takes 10.2 pF of plain Miller compensation from OUT into its output device's gate, and the new a1_ring row (benches/a1.sp, a kick with the feedback open above DC) holds its settling; the loop rows give 54.1 to 63.2° at all 30 points and the psrr row falls to 45.7 to 53.6 dB, missed at every point (signoff sim signoff/bandgap.toml loop and ac --schematic)
    * - S1, the R_F bypass may never open
      - serious
      - A stalled delay timer leaves the bypass closed. The startup row still passes, and .noise and .ac start from a DC point with R_F in circuit, while on the chip the filter is only the 92 kΩ tap with 100 pF (about 115 µVrms).
