@@ -70,11 +70,19 @@ print gain_high_db
 
 * RINGING AFTER A KICK
 * 50 fC into OUT with the feedback still open above DC: A1's own loop through its compensation must
-* settle, which the loop bench's margin takes for granted
+* settle, which the loop bench's margin takes for granted. A kick that does not move OUT by 0.2 mV has
+* not reached the amplifier, and the run prints 1000.
 tran 0.1u 20u 0 0.25u
 meas tran ring_high max v(out) from=12u to=20u
 meas tran ring_low min v(out) from=12u to=20u
+meas tran kick_base find v(out) at=1.9u
+meas tran kick_top max v(out) from=2u to=4u
 let ring_mv = 1000 * (ring_high - ring_low)
+let kick_mv = 1000 * (kick_top - kick_base)
+if kick_mv < 0.2
+  echo a1 bench: the kick moved OUT by only $&kick_mv mV
+  let ring_mv = 1000
+end
 print ring_mv
 
 .endc
