@@ -1,4 +1,6 @@
 import pathlib
+import re
+import subprocess
 
 import klayout.db as kdb
 import pytest
@@ -23,3 +25,13 @@ def count(drawn, key):
     from gwaith_cells import tech
     index = drawn.layout.find_layer(*tech.LAYERS[key])
     return 0 if index is None else drawn.cell.shapes(index).size()
+
+
+def run_deck(path, text, timeout):
+    """Writes a deck, runs ngspice on it in its folder and returns the run with its 'name = value' figures."""
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True,
+                            timeout=timeout)
+    figures = dict((m.group(1), float(m.group(2)))
+                   for m in re.finditer(r"^(\w+)\s*=\s*(\S+)$", result.stdout, re.M))
+    return result, figures

@@ -5,9 +5,9 @@ import math
 import pathlib
 import re
 import shutil
-import subprocess
 
 import pytest
+from conftest import run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = (ROOT / "benches" / "a1.sp").read_text()
@@ -41,13 +41,7 @@ def deck(resistance, node="out"):
 
 
 def run(tmp_path, text):
-    path = tmp_path / "kick.sp"
-    path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=120)
-    figures = dict((m.group(1), float(m.group(2)))
-                   for m in re.finditer(r"^(\w+)\s*=\s*(\S+)$", result.stdout, re.M))
-    return result, figures
+    return run_deck(tmp_path / "kick.sp", text, timeout=120)
 
 
 @pytest.mark.parametrize("resistance, past", [(131.2e3, True), (122.0e3, False)])

@@ -2,11 +2,10 @@
 bench's Tian measurement and its choice of the least margin against the exact figures."""
 import math
 import pathlib
-import re
 import shutil
-import subprocess
 
 import pytest
+from conftest import run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "loop.sp"
@@ -30,13 +29,7 @@ def run(tmp_path, **params):
     assert f".include {TOY}" in deck
     extra = "".join(f".param {name} = {value}\n" for name, value in params.items())
     deck = deck.replace(f".include {TOY}\n", f".include {TOY}\n{extra}", 1)
-    path = tmp_path / "loop.sp"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=300)
-    figures = dict((m.group(1), float(m.group(2)))
-                   for m in re.finditer(r"^(\w+)\s*=\s*(\S+)$", result.stdout, re.M))
-    return result, figures
+    return run_deck(tmp_path / "loop.sp", deck, timeout=300)
 
 
 def gain(code, slope, gm1=1e-4):
