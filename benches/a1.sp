@@ -22,6 +22,8 @@ X_a1 inp inm out ib vdd 0 a1
 Rcore out 0 185k
 Ccore out 0 2p
 Ikick 0 out pulse(0 50n 2u 10n 10n 1u 1)
+* MC_MM_SWITCH on a source of its own, so that the control block can tell a mismatch sample
+Vmismatch mismatch 0 {MC_MM_SWITCH}
 * the unity feedback also holds with OUT at 0 V, the off state; the guess starts every solve near VREF1
 .nodeset v(out)=1.224
 
@@ -71,19 +73,22 @@ print gain_high_db
 * RINGING AFTER A KICK
 * 50 fC into OUT with the feedback still open above DC: A1's own loop through its compensation must
 * settle, which the loop bench's margin takes for granted. A kick that does not move OUT by 0.2 mV has
-* not reached the amplifier, and the run prints 1000.
-tran 0.1u 20u 0 0.25u
-meas tran ring_high max v(out) from=12u to=20u
-meas tran ring_low min v(out) from=12u to=20u
-meas tran kick_base find v(out) at=1.9u
-meas tran kick_top max v(out) from=2u to=4u
-let ring_mv = 1000 * (ring_high - ring_low)
-let kick_mv = 1000 * (kick_top - kick_base)
-if kick_mv < 0.2
-  echo a1 bench: the kick moved OUT by only $&kick_mv mV
-  let ring_mv = 1000
+* not reached the amplifier, and the run prints 1000. The a1_ring row reads the corner runs only, so a
+* mismatch sample, which serves the offset row, skips the transient (about a third of its run).
+if @vmismatch[dc] = 0
+  tran 0.1u 20u 0 0.25u
+  meas tran ring_high max v(out) from=12u to=20u
+  meas tran ring_low min v(out) from=12u to=20u
+  meas tran kick_base find v(out) at=1.9u
+  meas tran kick_top max v(out) from=2u to=4u
+  let ring_mv = 1000 * (ring_high - ring_low)
+  let kick_mv = 1000 * (kick_top - kick_base)
+  if kick_mv < 0.2
+    echo a1 bench: the kick moved OUT by only $&kick_mv mV
+    let ring_mv = 1000
+  end
+  print ring_mv
 end
-print ring_mv
 
 .endc
 .end

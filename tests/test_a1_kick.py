@@ -32,10 +32,12 @@ def exact_swing_mv(resistance, start=12e-6, stop=20e-6, kick=50e-9):
     return 1e3 * (max(values) - min(values))
 
 
-def deck(resistance, node="out"):
+def deck(resistance, node="out", mismatch=0):
     kick = re.search(r"^Ikick .*$", BENCH, re.M).group(0)
-    block = re.search(r"^\* RINGING AFTER A KICK\n.*?^print ring_mv$", BENCH, re.M | re.S).group(0)
-    return "\n".join([f"a1 kick on a parallel RLC", kick, f"Rt {node} 0 {resistance}",
+    switch = re.search(r"^Vmismatch .*$", BENCH, re.M).group(0)
+    block = re.search(r"^\* RINGING AFTER A KICK\n.*?^  print ring_mv\nend$", BENCH, re.M | re.S).group(0)
+    return "\n".join([f"a1 kick on a parallel RLC", f".param MC_MM_SWITCH = {mismatch}", kick, switch,
+                       f"Rt {node} 0 {resistance}",
                       f"Lt {node} 0 {INDUCTANCE}", f"Ct {node} 0 {CAPACITANCE}", ".control", block,
                       ".endc", ".end", ""])
 
@@ -69,3 +71,10 @@ def test_kick_that_misses_the_output_fails(tmp_path):
 def test_garbled_deck_gives_no_figure(tmp_path):
     result, figures = run(tmp_path, deck(131.2e3).replace("Rt out 0 131200.0", "Rt out 0 {missing}"))
     assert "ring_mv" not in figures
+
+
+def test_mismatch_sample_skips_the_kick(tmp_path):
+    # a mismatch sample prints no ring_mv, and the corner run of the same deck does
+    result, figures = run(tmp_path, deck(122.0e3, mismatch=1))
+    assert "ring_mv" not in figures
+    assert "Doing analysis" not in result.stdout + result.stderr
