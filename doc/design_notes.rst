@@ -1474,10 +1474,15 @@ Hand comparisons
 - The rejection at 1 kHz against the sizing sheet's estimate (O4), at tt, 27 °C, 1.8 V: the sheet gives 65.6, 61.4 and 58.1 dB at codes 0, 63.5 and 127 for a plain Miller loop of 2.84 MHz; the ac bench's deck at that point gave 68.1, 63.9 and 62.6 dB with 6.80 pF (probe deck, above), 2.5 to 4.5 dB better.
 - The noise estimate against .noise (B1), at tt, 27 °C, 1.8 V: the sheet gives 6.15 µVrms for A1's pair at mid code and 21.2 µVrms in all; .noise gives 16.0 µVrms for the pair and 55.8 µVrms in all. The pair's share is 2.6 times the sheet's, which takes the flicker coefficient from one device of npair_w10l5_f60 at 100 Hz and a 1/f slope, while the spectrum falls as f^-0.84 (A1 flicker coefficient); the rest of the difference is the PNPs' flicker noise that the sheet leaves out.
 
+Curvature compensation, enable and start-up
+-------------------------------------------
+
+The curvature compensation (Q3, R5, A2, the steering pairs and the sink into X) and the enable and start-up block are drawn on the branch issue14-wip, with their benches and figures in that branch's design notes. They are not on main, because with them the benches cost about three times main's simulation time, which this CI budget cannot take. signoff runs ngspice with ``ngbehavior=hsa``, in which a DC sweep solves each point afresh from the nodesets instead of from the point before, and the compensated core needs nodesets within about 20 °C of each point and for its own supply. The branch's trim bench therefore resets for every three points, 88 s a sample against 12 s on main. On the branch the compensation gives 4.65 to 32.3 ppm/°C over 40 samples at tt (main 18.3 to 30.9), the startup row settles at 15 of 20 points in 91.7 to 141 µs, and A1's bias, taken from copies of Is, needs a low-pass on their gate to keep A2's loop out of A1's (loop margins 43.6 to 66.8° with it, 0 to 58.1° without).
+
 CI time
 -------
 
-``.ci/run`` was run on clean clones under ``taskset -c 0,1``. The figures below are from the clone of commit f4a0a76 (the trim bench's nested sweep), read from its log: pytest prints its time and signoff prints each check's. That run passed the bandgap's configuration (SIGNOFF OPEN) after 1810 s, and then stopped at the primitives with SIGNOFF ERROR, because a signoff process of an earlier run, stopped with kill, was still writing into the same folder; the primitives' times are from the run of commit 0a2ba1a, whose primitives finished. The whole of ``.ci/run`` therefore comes to about 1810 + 200 = 2010 s (33.5 min), against the limit of 60 minutes and the 40 minutes that the project keeps for itself. Runs of the same work vary by up to a third on this machine: the bandgap's spec check took 1053 s at 5794d30, 1432 s at 0a2ba1a and 1042 s at f4a0a76, its faults 1170 s, 736 s and 696 s.
+``.ci/run`` was run on a clean clone of commit 4d4f924 under ``taskset -c 0,1``, with other runs kept off those two cores. It passed (both configurations SIGNOFF OPEN) in 1642 s (27.4 min), against the limit of 60 minutes and the 40 minutes that the project keeps for itself. The figures below are read from its log, where pytest prints its time and signoff prints each check's.
 
 .. list-table::
    :header-rows: 1
@@ -1486,27 +1491,27 @@ CI time
      - time (s)
      - contents
    * - apt
-     - 8
+     - 2
      - make, patch, rsync, python3-venv (already installed)
    * - build
-     - 36
+     - 21
      - virtual environment and pip install, the library cells, the xschem netlists of the bandgap's schematics and the loop view
    * - pytest
-     - 20
-     - 533 cases, the xschem and ngspice runs among them
+     - 13
+     - 539 cases, the xschem and ngspice runs among them
    * - signoff bandgap, spec
-     - 1042
+     - 1050
      - the trim bench over 40 samples at tt; the op, ac, loop and noise benches at 30 points; the single-bit bench at 8 points; the a1 bench at five corners and 40 samples
    * - signoff bandgap, faults
-     - 696
-     - r3_half (the op bench's 30 points on the patched copy) and tc_switch_long (the trim bench's 40 samples on the patched copy, although the clean copy already fails vref_low)
+     - 456
+     - r3_half (the op bench's 30 points on the patched copy) and tc_switch_long (the trim bench's 40 samples on the patched copy)
    * - signoff primitives
-     - about 200
-     - drc (74 s), lvs (70 s), pex (82 s), the benches (123 s) and four faults (27 s), partly side by side (commit 0a2ba1a)
+     - about 245
+     - drc (48 s), lvs (46 s), pex (53 s), the benches (78 s) and four faults (18 s)
    * - wires, check-layout
      - about 5
      - signoff extract of the rings and routes, the own layout check
 
-In the spec check the benches' runs add up, over both cores, to about 1000 s for the trim bench (1238 s before the nested sweep), 650 s for the loop bench, 400 s for the single-bit bench, 230 s for the ac bench, 145 s for the noise bench and 125 s for the op bench (run folders of 0a2ba1a). The extracted bandgap will need these to shrink further: a reset costs 7 to 10 s on the mismatch netlist, and the loop bench's ac analyses each solve their operating point again.
+In the spec check the benches' runs add up, over both cores, to 894 s for the loop bench, 464 s for the trim bench, 233 s for the single-bit bench, 185 s for the ac bench, 115 s for the noise bench, 96 s for the op bench and 95 s for the a1 bench (run folders of the same clone). The a1 bench took 1335 s in the run of 8f6754c, when every mismatch sample also ran the kick's transient, which only the a1_ring row's corner runs read, and that commit's whole CI took 2471 s. The loop bench's ac analyses each solve their operating point again, and it is now the largest part.
 
-Earlier tables: commit 0226b88 (the bandgap's core and trim) took 1577 s, 860 s of it the faults; commit bec557e (A1 alone) took 162 s.
+Earlier runs: commit f4a0a76 (the trim bench's nested sweep) took about 2010 s, 8f6754c (A1's kick check) 2471 s, 0226b88 (the bandgap's core and trim) 1577 s, 860 s of it the faults, and bec557e (A1 alone) 162 s.
