@@ -1477,7 +1477,7 @@ Hand comparisons
 Curvature compensation, enable and start-up
 -------------------------------------------
 
-The curvature compensation (Q3, R5, A2, the steering pairs and the sink into X) and the enable and start-up block are drawn on the branch issue14-wip, with their benches and figures in that branch's design notes. They are not on main, because with them the benches cost about three times main's simulation time, which this CI budget cannot take. signoff runs ngspice with ``ngbehavior=hsa``, in which a DC sweep solves each point afresh from the nodesets instead of from the point before, and the compensated core needs nodesets within about 20 °C of each point and for its own supply. The branch's trim bench therefore resets for every three points, 88 s a sample against 12 s on main. On the branch the compensation gives 4.65 to 32.3 ppm/°C over 40 samples at tt (signoff run of 361356f; main 18.3 to 30.9). A1's bias, taken from copies of Is, needs a low-pass on their gate to keep A2's loop out of A1's: the loop rows give 43.6 to 66.8° with it (96193d3) and 0 to 58.1° without (4e7430c). With it the startup row settles at 15 of 20 points, in 91.7 to 141 µs, and prints 200 at five.
+The curvature compensation (Q3, R5, A2, the steering pairs and the sink into X) and the enable and start-up block are drawn on the branch issue14-wip, with their benches and figures in that branch's design notes. They are not on main, because with them the benches cost about three times main's simulation time, which this CI budget cannot take. signoff runs ngspice with ``ngbehavior=hsa``, in which a DC sweep solves each point afresh from the nodesets instead of from the point before, and the compensated core needs nodesets within about 20 °C of each point and for its own supply. The branch's trim bench therefore resets for every three points, 88 s a sample against 12 s on main. On the branch the compensation gives 4.65 to 32.3 ppm/°C over 40 samples at tt (signoff run of 361356f; main 18.3 to 30.9). A1's bias, taken from copies of Is, needs a low-pass on their gate to keep A2's loop out of A1's: the loop rows give 43.6 to 66.8° with it (96193d3) and 0 to 58.1° without (4e7430c). With a second copy of the injector's current added to A2's tail while the injector is on (d30906c), every point of the startup row settles, in 62.2 to 141.6 µs, 14 of 20 within 100 µs, and the loop rows give 43.6 to 65.0° at 28 points, with a solve at code 127 that lands outside the supply at the other two.
 
 CI time
 -------
