@@ -74,7 +74,8 @@ print gain_high_db
 * 50 fC into OUT with the feedback still open above DC: A1's own loop through its compensation must
 * settle, which the loop bench's margin takes for granted. A kick that does not move OUT by 0.2 mV has
 * not reached the amplifier, and the run prints 1000. The a1_ring row reads the corner runs only, so a
-* mismatch sample, which serves the offset row, skips the transient (about a third of its run).
+* mismatch sample, which serves the offset row, skips the transient, nearly all of its run: the bench's
+* 55 runs took 1335 s in all with it in every sample and 95 s without.
 if @vmismatch[dc] = 0
   tran 0.1u 20u 0 0.25u
   meas tran ring_high max v(out) from=12u to=20u

@@ -74,7 +74,10 @@ def test_garbled_deck_gives_no_figure(tmp_path):
 
 
 def test_mismatch_sample_skips_the_kick(tmp_path):
-    # a mismatch sample prints no ring_mv, and the corner run of the same deck does
+    # a mismatch sample runs no analysis and prints no ring_mv, and the corner run of the same deck does both
     result, figures = run(tmp_path, deck(122.0e3, mismatch=1))
     assert "ring_mv" not in figures
     assert "Doing analysis" not in result.stdout + result.stderr
+    corner, corner_figures = run(tmp_path, deck(122.0e3, mismatch=0))
+    assert "ring_mv" in corner_figures
+    assert "Doing analysis" in corner.stdout + corner.stderr
