@@ -1,6 +1,8 @@
 # gwaith-cells
 
-gwaith-cells is a library of SKY130 layout primitives drawn in Python on klayout.db, and a trimmed low-noise bandgap reference with four PTAT bias outputs built from them. Each generator takes its parameters and returns the layout, a SPICE subcircuit written from the same parameters and a pin table. The library is checked by `signoff run` on the kit's DRC, Magic extraction and netgen LVS, and every figure of the specification is measured on the extracted netlist at every corner.
+gwaith-cells is a library of SKY130 layout primitives drawn in Python on klayout.db, and a trimmed low-noise bandgap reference with four PTAT bias outputs built from them. Each generator takes its parameters and returns the layout, a SPICE subcircuit written from the same parameters and a pin table. The library is checked by `signoff run signoff/primitives.toml` on the kit's DRC, Magic extraction and netgen LVS, and its rows are measured on the extracted netlists at every corner of the specification. The bandgap has no layout yet, so `signoff run signoff/bandgap.toml` measures its rows on the xschem netlist of its schematic, and every row that it must still meet after extraction stands in `signoff/pending`.
+
+Neither run ends SIGNOFF PASS today. The library's run ends SIGNOFF OPEN because signoff's LVS refuses a cell that holds no device, so the rings and routes have open 'tool:' rows in `signoff/pending`, and the port match of `signoff extract` (`make wires`) with the project's own tests stands in for their LVS. The bandgap's run ends SIGNOFF OPEN with every row that is missed or not built listed there.
 
 ## Set-up and test
 
@@ -16,11 +18,13 @@ make test   # pytest, then signoff run on every configuration in signoff/
 
 The limits in `signoff/*.limits.toml` are copies of the locked specification, made with `rsync -rl --exclude pending ../shared/lock/ .` and compared by `signoff lock`. They are never edited here.
 
-Every Python package that the project imports (klayout, numpy, scipy, pytest, spicelib) is served by PyPI and is installed into `.venv` by `make`.
+Every Python package that the project imports (klayout, numpy, scipy and, for the tests, pytest) is served by PyPI and is installed into `.venv` by `make`. No other package is asked for: a reader of ngspice's raw files or a netlist editor such as spicelib joins the dependencies only with the first file that imports it.
 
 ## Cells
 
-| generator | cells signed off | ports |
+Every cell below and the bandgap's own sets in `gwaith_cells/cellsets.toml` are listed in `signoff/primitives.toml`. The cells with devices are clean in DRC, LVS and PEX there and meet the library's rows. The rings and routes are clean in DRC and PEX, and their LVS items stay open as 'tool:' rows with the port match of `make wires` standing in.
+
+| generator | cells | ports |
 |---|---|---|
 | PNP array, pnp_05v5 at 1:8 in 3x3 common centroid | pnp_e340, pnp_e340_wide, pnp_e340_b100 | E1 (centre emitter), E8 (eight outer emitters), B, VSS |
 | p-tap ring | ptap_5x5_w041, ptap_20x10_w060, ptap_40x40_w100 | VSS |
