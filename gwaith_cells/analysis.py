@@ -121,6 +121,27 @@ def _finite(value, name):
     return array
 
 
+def _real(value, name):
+    """One finite real number as a float. Arrays, text and booleans are refused."""
+    if isinstance(value, bool) or not isinstance(value, (int, float, np.integer, np.floating)):
+        raise ValueError(f"{name} {value!r} is not a real number")
+    if not math.isfinite(value):
+        raise ValueError(f"{name} {value!r} is not finite")
+    return float(value)
+
+
+def _series(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} {values!r} are not numbers") from None
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} {values!r} must be a list of numbers")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} {values!r} are not all finite")
+    return array
+
+
 def kelvin(temperature):
     temperature = _finite(temperature, "temperature")
     if np.any(temperature <= -ZERO_CELSIUS):
@@ -285,9 +306,18 @@ def fitted_slope(core, code, temperatures=TEMPERATURES):
 
 def box_tc(values, temperatures=TEMPERATURES):
     """Box method, ppm/°C."""
-    values = np.asarray(values, dtype=float)
+    values = _series(values, "readings")
+    temperatures = _series(temperatures, "temperatures")
+    if values.size != temperatures.size:
+        raise ValueError(f"{values.size} readings against {temperatures.size} temperatures")
     span = float(np.max(temperatures) - np.min(temperatures))
-    return 1e6 * float(np.ptp(values)) / (float(np.mean(values)) * span)
+    if span <= 0:
+        raise ValueError(f"temperatures {temperatures} span no range")
+    # a negative mean would give a negative TC, which passes every upper limit
+    mean = float(np.mean(values))
+    if mean <= 0:
+        raise ValueError(f"readings average {mean}, not above zero")
+    return 1e6 * float(np.ptp(values)) / (mean * span)
 
 
 def zero_slope_code(core):
@@ -323,17 +353,22 @@ def tail_headroom(core, vdd, temperature, code=FULL_CODE, source_gate=PAIR_SOURC
     return headroom
 
 
-def least(values):
-    """Name and value of the smallest entry of a mapping."""
+def _comparable(values):
     if not values:
         raise ValueError("nothing to compare")
+    for name, value in values.items():
+        _real(value, f"entry {name!r}")
+
+
+def least(values):
+    """Name and value of the smallest entry of a mapping."""
+    _comparable(values)
     name = min(values, key=values.get)
     return name, values[name]
 
 
 def greatest(values):
-    if not values:
-        raise ValueError("nothing to compare")
+    _comparable(values)
     name = max(values, key=values.get)
     return name, values[name]
 
@@ -401,13 +436,17 @@ class String:
     def total(self):
         return self.top + STRING_SEGMENTS * self.segment + self.bottom
 
-    def ratio(self, tap):
+    def below(self, tap):
+        """Resistance from the tap to the bottom of the string."""
         if isinstance(tap, bool) or not isinstance(tap, int) or not 0 <= tap <= STRING_SEGMENTS:
             raise ValueError(f"tap {tap!r} must be a whole number from 0 to {STRING_SEGMENTS}")
-        return (self.bottom + tap * self.segment) / self.total
+        return self.bottom + tap * self.segment
+
+    def ratio(self, tap):
+        return self.below(tap) / self.total
 
     def thevenin(self, tap):
-        below = self.bottom + tap * self.segment
+        below = self.below(tap)
         return below * (self.total - below) / self.total
 
 
@@ -554,15 +593,43 @@ def rejection(core, code, bandwidth, ratio, frequency=1e3, filter_resistance=FIL
 
 
 # NOISE
+def _band(band):
+    try:
+        low, high = band
+    except (TypeError, ValueError):
+        raise ValueError(f"band {band!r} must be a low and a high edge") from None
+    low, high = _real(low, "low band edge"), _real(high, "high band edge")
+    if low < 0:
+        raise ValueError(f"low band edge {low} Hz is negative")
+    if low >= high:
+        raise ValueError(f"band {low} to {high} Hz is empty or reversed")
+    return low, high
+
+
+def _pole(pole):
+    pole = _real(pole, "pole")
+    if pole <= 0:
+        raise ValueError(f"pole {pole} Hz must be positive")
+    return pole
+
+
 def white_in_band(density, pole, band=NOISE_BAND):
     """∫ S / (1 + (f/fp)²) df over the band, V²."""
-    low, high = band
+    if _real(density, "density") < 0:
+        raise ValueError(f"density {density} must not be negative")
+    pole = _pole(pole)
+    low, high = _band(band)
     return density * pole * (math.atan(high / pole) - math.atan(low / pole))
 
 
 def flicker_in_band(coefficient, pole, band=NOISE_BAND):
     """∫ K / (f (1 + (f/fp)²)) df over the band, V²."""
-    low, high = band
+    if _real(coefficient, "coefficient") < 0:
+        raise ValueError(f"coefficient {coefficient} must not be negative")
+    pole = _pole(pole)
+    low, high = _band(band)
+    if low == 0:
+        raise ValueError("a flicker band must start above 0 Hz")
 
     def primitive(f):
         return math.log(f) - 0.5 * math.log(1 + (f / pole) ** 2)

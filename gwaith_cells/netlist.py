@@ -68,7 +68,7 @@ def dangling_nets(text):
     """(subcircuit, net) for every net that xschem named itself (netN) and that touches a single instance
     pin. In these schematics every connection is a label on a pin, so a label placed off its pin leaves the
     pin on an unnamed net of its own; a labelled net on one pin, such as an inner node that a cell brings
-    out, is meant."""
+    out, is meant. Every .subckt must be closed by its own .ends before the next one opens."""
     found = []
     block, ports, count = None, set(), {}
     for line in logical_lines(text):
@@ -77,8 +77,16 @@ def dangling_nets(text):
             continue
         head = words[0].lower()
         if head == ".subckt":
+            if len(words) < 2:
+                raise NetlistError(f"a .subckt line names no subcircuit: {line.strip()}")
+            if block is not None:
+                raise NetlistError(f".subckt {words[1]} opens before .subckt {block} is closed by its .ends")
             block, ports, count = words[1], set(words[2:]), {}
-        elif head == ".ends" and block is not None:
+        elif head == ".ends":
+            if block is None:
+                raise NetlistError(f"{line.strip()} closes no open .subckt")
+            if len(words) > 1 and words[1].lower() != block.lower():
+                raise NetlistError(f"{line.strip()} closes .subckt {block}")
             found += [(block, net) for net, n in sorted(count.items())
                       if n == 1 and net not in ports and re.fullmatch(r"net\d+", net)]
             block = None
@@ -88,6 +96,8 @@ def dangling_nets(text):
             nodes = nodes[:-1] if head[:1] in ("x", "m", "q") else nodes[:2]
             for net in nodes:
                 count[net] = count.get(net, 0) + 1
+    if block is not None:
+        raise NetlistError(f".subckt {block} is never closed by an .ends")
     return found
 
 

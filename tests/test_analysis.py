@@ -129,6 +129,28 @@ def test_box_tc_against_hand_value():
     assert a.box_tc(values, [-40, 27, 125]) == pytest.approx(1.5e-3 / (np.mean(values) * 165) * 1e6)
 
 
+@pytest.mark.parametrize("values, temperatures, message", [
+    ([1.0, math.nan, 0.9995], [-40, 27, 125], "readings .* not all finite"),
+    ([1.0, 1.001, 0.9995], [-40, math.nan, 125], "temperatures .* not all finite"),
+    ([1.0, 1.001], [-40, 27, 125], "2 readings against 3 temperatures"),
+    ([1.0, 1.001, 0.9995], [-40, 27], "3 readings against 2 temperatures"),
+    ([1.0, 1.001], [27, 27], "span no range"),
+    ([1.0, -1.0], [-40, 125], "average 0.0, not above zero"),
+    ([-1.0, -1.001], [-40, 125], "not above zero"),
+    (["1.0", "x"], [-40, 125], "not numbers"),
+    ([], [], "list of numbers"),
+    (1.0, 27.0, "list of numbers"),
+])
+def test_box_tc_refuses_garbled_readings(values, temperatures, message):
+    with pytest.raises(ValueError, match=message):
+        a.box_tc(values, temperatures)
+
+
+def test_box_tc_just_inside_its_limits():
+    assert a.box_tc([1e-9, 2e-9], [27.0, 27.001]) == pytest.approx(1e6 / 1.5e-9 * 1e-9 / 0.001)
+    assert a.box_tc([-1.0, 1.0 + 1e-9], [-40, 125]) > 0
+
+
 @pytest.mark.parametrize("code", [-1, 127.01, 128])
 def test_code_just_outside_range_fails(core, code):
     with pytest.raises(ValueError, match="outside 0..127"):
@@ -195,6 +217,29 @@ def test_least_and_greatest_in_both_orders():
     assert a.greatest({"one": 0.3, "two": 0.2}) == ("one", 0.3)
     with pytest.raises(ValueError, match="nothing"):
         a.least({})
+    with pytest.raises(ValueError, match="nothing"):
+        a.greatest({})
+
+
+@pytest.mark.parametrize("pick", [a.least, a.greatest])
+@pytest.mark.parametrize("values", [
+    {"bad": math.nan, "one": 0.2, "two": 0.3},
+    {"one": 0.2, "two": 0.3, "bad": math.nan},
+    {"bad": -math.inf, "one": 0.2},
+    {"one": 0.2, "bad": math.inf},
+    {"one": 0.2, "bad": "0.1"},
+    {"one": 0.2, "bad": None},
+    {"one": 0.2, "bad": True},
+    {"one": 0.2, "bad": np.array([0.1, 0.4])},
+])
+def test_least_and_greatest_refuse_a_value_that_is_not_a_real_number(pick, values):
+    with pytest.raises(ValueError, match="entry 'bad'"):
+        pick(values)
+
+
+def test_least_and_greatest_take_numpy_scalars():
+    assert a.least({"one": np.float64(0.3), "two": np.int64(0)}) == ("two", 0)
+    assert a.greatest({"one": np.float64(0.3), "two": np.int64(0)}) == ("one", 0.3)
 
 
 # OUTPUT STRING (B5)
@@ -214,10 +259,18 @@ def test_string_against_the_review():
     assert string.total * 2e-6 == pytest.approx(1.224)
 
 
-@pytest.mark.parametrize("tap", [-1, 32, 16.0, None])
-def test_tap_outside_string_fails(tap):
-    with pytest.raises(ValueError, match="tap"):
-        a.design_string(1.224).ratio(tap)
+@pytest.mark.parametrize("tap", [-1, 32, 16.0, None, True, "16"])
+@pytest.mark.parametrize("method", ["ratio", "thevenin"])
+def test_tap_outside_string_fails(tap, method):
+    with pytest.raises(ValueError, match="tap .* must be a whole number from 0 to 31"):
+        getattr(a.design_string(1.224), method)(tap)
+
+
+def test_thevenin_at_the_string_ends():
+    string = a.design_string(1.224)
+    assert string.thevenin(0) == pytest.approx(string.bottom * (string.total - string.bottom) / string.total)
+    top = string.total - string.top
+    assert string.thevenin(31) == pytest.approx(top * string.top / string.total)
 
 
 def test_string_with_too_large_a_step_fails():
@@ -313,6 +366,40 @@ def test_band_integrals_against_numeric_sums():
     assert a.white_in_band(1e-12, 160.0) == pytest.approx(np.trapezoid(1e-12 * weight, frequencies), rel=1e-6)
     assert a.flicker_in_band(1e-12, 160.0) == pytest.approx(np.trapezoid(1e-12 * weight / frequencies, frequencies),
                                                             rel=1e-6)
+
+
+def test_band_integrals_at_their_limits():
+    assert a.white_in_band(1e-12, 160.0, (0.0, 10.0)) == pytest.approx(1e-12 * 160.0 * math.atan(10.0 / 160.0))
+    assert a.white_in_band(0.0, 160.0) == 0.0
+    assert a.flicker_in_band(0.0, 160.0) == 0.0
+    assert a.flicker_in_band(1e-12, 160.0, (1e-3, 10.0)) > a.flicker_in_band(1e-12, 160.0)
+    assert a.white_in_band(1e-12, 1e-9, (10.0, 10.001)) > 0
+
+
+@pytest.mark.parametrize("integral", [a.white_in_band, a.flicker_in_band])
+@pytest.mark.parametrize("size, pole, band, message", [
+    (1e-12, 160.0, (100e3, 10.0), "empty or reversed"),
+    (1e-12, 160.0, (10.0, 10.0), "empty or reversed"),
+    (1e-12, 160.0, (-1.0, 100e3), "negative"),
+    (1e-12, 0.0, (10.0, 100e3), "pole 0.0 Hz must be positive"),
+    (1e-12, -160.0, (10.0, 100e3), "must be positive"),
+    (-1e-12, 160.0, (10.0, 100e3), "must not be negative"),
+    (math.nan, 160.0, (10.0, 100e3), "not finite"),
+    (1e-12, math.nan, (10.0, 100e3), "not finite"),
+    (1e-12, 160.0, (10.0, math.nan), "not finite"),
+    (1e-12, 160.0, (10.0, math.inf), "not finite"),
+    (1e-12, "160", (10.0, 100e3), "not a real number"),
+    (1e-12, 160.0, (10.0,), "a low and a high edge"),
+    (1e-12, 160.0, None, "a low and a high edge"),
+])
+def test_band_integrals_refuse_garbled_input(integral, size, pole, band, message):
+    with pytest.raises(ValueError, match=message):
+        integral(size, pole, band)
+
+
+def test_flicker_band_must_start_above_zero():
+    with pytest.raises(ValueError, match="above 0 Hz"):
+        a.flicker_in_band(1e-12, 160.0, (0.0, 100e3))
 
 
 def test_filter_resistor_noise_is_near_kt_over_c(core):

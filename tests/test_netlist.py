@@ -108,3 +108,41 @@ def test_each_subcircuit_is_counted_on_its_own():
 def test_a_device_line_counts_its_terminals_only():
     text = ".subckt top A\nM1 A net2 0 0 nch w=1\nR1 A net3 1k\n.ends\n"
     assert netlist.dangling_nets(text) == [("top", "net2"), ("top", "net3")]
+
+
+# SUBCIRCUIT NESTING
+# the case of the issue: top is never closed, so the opening of other dropped top's net1, which reaches one pin
+UNCLOSED = ".subckt top A\nXU1 A net1 cell\n.subckt other B\nXU1 B B cell\n.ends\n"
+
+
+def test_a_subcircuit_left_open_before_the_next_fails():
+    with pytest.raises(netlist.NetlistError, match="opens before .subckt top is closed"):
+        netlist.check(UNCLOSED, "top")
+    with pytest.raises(netlist.NetlistError, match="opens before .subckt top is closed"):
+        netlist.dangling_nets(UNCLOSED)
+
+
+def test_the_same_netlist_closed_shows_the_dangling_net():
+    closed = UNCLOSED.replace(".subckt other", ".ends\n.subckt other")
+    assert netlist.dangling_nets(closed) == [("top", "net1")]
+    with pytest.raises(netlist.NetlistError, match="net net1 of top reaches one pin only"):
+        netlist.check(closed, "top")
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt top A\nXU1 A A cell\n.ends\n.ends\n", r"\.ends closes no open \.subckt"),
+    (".ends\n.subckt top A\nXU1 A A cell\n.ends\n", r"\.ends closes no open \.subckt"),
+    (".subckt top A\nXU1 A A cell\n.ends\n.subckt other B\nXU1 B B cell\n", "other is never closed"),
+    (".subckt other B\nXU1 B B cell\n.ends\n.subckt top A\nXU1 A A cell\n", "top is never closed"),
+    (".subckt top A\nXU1 A A cell\n.ends other\n", r"\.ends other closes \.subckt top"),
+    (".subckt top A\nXU1 A A cell\n.ends\n.subckt\n.ends\n", "names no subcircuit"),
+])
+def test_check_refuses_unbalanced_subcircuits(text, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        netlist.check(text, "top")
+
+
+def test_ends_naming_its_own_subcircuit_passes():
+    text = ".subckt top A\nXU1 A A cell\n.ENDS TOP\n.subckt other B\nXU1 B B cell\n.ends other\n"
+    netlist.check(text, "top")
+    assert netlist.dangling_nets(text) == []

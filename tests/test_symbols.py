@@ -148,10 +148,23 @@ def test_block_symbol_keeps_the_schematic_pin_order():
 @pytest.mark.parametrize("case, message", [
     ("netlist_garbled.sch", "no ipin, opin or iopin"),
     ("symbol_block_twice.sch", "placed twice"),
+    ("symbol_block_unlabelled.sch", r"symbol_block_unlabelled.sch:9: the iopin has no lab="),
+    ("symbol_block_empty_label.sch", r"symbol_block_empty_label.sch:9: the iopin has no lab="),
 ])
 def test_bad_block_schematics_fail(case, message):
     with pytest.raises(symbols.SymbolError, match=message):
         symbols.schematic_pins(ROOT / "tests" / "cases" / case)
+
+
+def test_block_symbol_and_script_fail_on_an_unlabelled_pin(tmp_path, capsys):
+    case = ROOT / "tests" / "cases" / "symbol_block_unlabelled.sch"
+    with pytest.raises(symbols.SymbolError, match="has no lab="):
+        symbols.block_symbol(str(case))
+    copy = tmp_path / case.name
+    copy.write_text(case.read_text())
+    assert symbols.main(["--out", str(tmp_path / "cells"), str(copy)]) == 1
+    assert "has no lab=" in capsys.readouterr().err
+    assert not copy.with_suffix(".sym").exists()
 
 
 def test_main_fails_on_a_missing_schematic(tmp_path, capsys):

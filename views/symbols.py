@@ -99,10 +99,15 @@ def schematic_pins(path):
     """Ports of an xschem schematic in file order, from its ipin, opin and iopin symbols."""
     pins = []
     with open(path) as source:
-        for line in source:
-            match = re.match(r"C \{(ipin|opin|iopin)\.sym\}.*\blab=([^\s}]+)", line)
-            if match:
-                pins.append((match.group(2), {"ipin": "in", "opin": "out", "iopin": "inout"}[match.group(1)]))
+        for number, line in enumerate(source, start=1):
+            placed = re.match(r"C \{(ipin|opin|iopin)\.sym\}", line)
+            if not placed:
+                continue
+            # refuse a pin without a label rather than leave it out of the symbol
+            match = re.match(r"[^{]*\{[^}]*(?<=[{\s])lab=([^\s}]+)[^}]*\}", line[placed.end():])
+            if not match:
+                raise SymbolError(f"{path}:{number}: the {placed.group(1)} has no lab= on its line")
+            pins.append((match.group(1), {"ipin": "in", "opin": "out", "iopin": "inout"}[placed.group(1)]))
     names = [pin for pin, _ in pins]
     if not pins:
         raise SymbolError(f"{path}: the schematic has no ipin, opin or iopin")
