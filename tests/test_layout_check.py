@@ -308,6 +308,40 @@ def test_bad_check_file(cases, tmp_path, capsys, case, message):
         assert str(cases / case) in err
 
 
+@pytest.mark.parametrize("case, message", [
+    ("layout_plates_not_strings.json", "plates must list layer names"),
+    ("layout_unknown_layer.json", "layer 'met5' is not one of li1, met1, met2, met3, met4"),
+    ("layout_unknown_plate.json", "layer 'poly' is not one of li1, met1, met2, met3, met4"),
+    ("layout_plate_is_signal.json", "met2 is both the signal layer and a plate"),
+    ("layout_empty_net.json", "'net' is empty"),
+    ("layout_reach_zero.json", "reach 0 must be positive"),
+    ("layout_reach_negative.json", "reach -0.6 must be positive"),
+    ("layout_max_gap_negative.json", "max_gap -0.001 must not be negative"),
+])
+def test_refused_shield_entry(cases, tmp_path, capsys, case, message):
+    status, out, err = run(capsys, draw_route(tmp_path / "route.gds"), cases / case)
+    assert status == 2 and not out
+    assert err == f"error: {cases / case}: shielded[0]: {message}\n"
+
+
+@pytest.mark.parametrize("space, passes", [(0.001, True), (0.002, False)])
+def test_least_reach_is_read(cases, tmp_path, capsys, space, passes):
+    gds = draw_route(tmp_path / "route.gds", space=space)
+    status, out, err = run(capsys, gds, cases / "layout_reach_least.json")
+    assert not err and (status == 0) is passes, out
+    if passes:
+        assert out.startswith("PASS shield SIG met2 route: both sides within 0.001 um")
+
+
+@pytest.mark.parametrize("gap, passes", [(None, True), (0.01, False)])
+def test_zero_max_gap_is_read(cases, tmp_path, capsys, gap, passes):
+    gds = draw_route(tmp_path / "route.gds", outer_gaps=[(3.0, gap)] if gap else [])
+    status, out, err = run(capsys, gds, cases / "layout_max_gap_zero.json")
+    assert not err and (status == 0) is passes, out
+    if not passes:
+        assert out.startswith("FAIL shield SIG met2 route: 0.01 um without ground (limit 0.00) from (3.00, 0.00)")
+
+
 def test_missing_layout(cases, tmp_path, capsys):
     status, out, err = run(capsys, tmp_path / "absent.gds", cases / "layout_route.json")
     assert status == 2 and not out
