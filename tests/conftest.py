@@ -1,5 +1,6 @@
 import pathlib
 import re
+import shutil
 import subprocess
 
 import klayout.db as kdb
@@ -28,7 +29,10 @@ def count(drawn, key):
 
 
 def run_deck(path, text, timeout):
-    """Writes a deck, runs ngspice on it in its folder and returns the run with its 'name = value' figures."""
+    """Writes a deck, runs ngspice on it in its folder and returns the run with its 'name = value' figures.
+    Without ngspice on PATH the calling test fails: a bench that cannot run is not a pass."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so the deck cannot run")
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True, text=True,
                             timeout=timeout)

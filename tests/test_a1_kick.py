@@ -4,7 +4,6 @@ place of A1."""
 import math
 import pathlib
 import re
-import shutil
 
 import pytest
 from conftest import run_deck
@@ -13,8 +12,6 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 BENCH = (ROOT / "benches" / "a1.sp").read_text()
 CAPACITANCE = 10e-12
 INDUCTANCE = 1 / ((2 * math.pi * 100e3) ** 2 * CAPACITANCE)
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on PATH")
 
 
 def exact_swing_mv(resistance, start=12e-6, stop=20e-6, kick=50e-9):
