@@ -229,8 +229,9 @@ end
 
 * TEMPERATURE SWEEPS AT THE THREE SUPPLIES
 * One reset sets the initial guess for -40 C and 1.62 V, and one nested sweep runs upwards from -40 to
-* 125 C in 21 steps of 8.25 C at 1.62, 1.8 and 1.98 V; a reset costs 7 to 10 s on this netlist with its
-* mismatch draws, so the supplies share it (sweeps downwards took several times longer, in gmin stepping).
+* 125 C in 21 steps of 8.25 C at 1.62, 1.8 and 1.98 V. Each point is solved from the guess, so the guess
+* must be the one for -40 C: with the 27 C guess the sweep took six times as long. Sweeps downwards took
+* several times longer too, in gmin stepping.
 * The trim inputs stay at 1.62 V, where a high input is far above every threshold at the three supplies.
 * Where a supply's points leave the working state, they are solved again one by one, upwards, and only a
 * point that still lands outside gets a reset with the guess for its temperature and, if need be, 0.1 C

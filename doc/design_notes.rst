@@ -1124,7 +1124,7 @@ Benches
 
 - a 7-step search of the TC code: a bit stays set while VREF1 is at or below the target of 1.2353 V, and the code above is then taken if it lies nearer; the target is the zero-TC VREF1 of the tt schematic without mismatch, as this bench printed it (1.23533 V from code 62 under the first-cut target of 1.2302 V, then 1.23528 V from code 65);
 - a 5-step search of the tap at or below 1.000 V, then the tap above if it lies nearer;
-- one nested sweep of VREF from -40 to 125 °C in 21 steps at 1.62, 1.8 and 1.98 V, upwards, after a single reset with the guess for -40 °C and 1.62 V; where a supply's points leave the working state they are solved one by one, upwards, and only a point that still lands outside gets the reset and the nudges. A reset costs 7 to 10 s on this netlist with its mismatch draws against about 0.2 s a solve (``rusage`` in a copy of a run's deck), so the first form, a reset and a sweep for each supply, spent most of its time in resets: over the 40 samples at tt the nested sweep gives the same codes and TC within 0.05 ppm/°C, needs no fallback where the first form needed 11, and takes 829 CPU-seconds against 1238. The trim inputs stay at 1.62 V in the sweep, far above every threshold at each supply. The characterisation runs below used the first form.
+- one nested sweep of VREF from -40 to 125 °C in 21 steps at 1.62, 1.8 and 1.98 V, upwards, after a single reset with the guess for -40 °C and 1.62 V; where a supply's points leave the working state they are solved one by one, upwards, and only a point that still lands outside gets the reset and the nudges. Over the 40 samples at tt the nested sweep gives the same codes and TC within 0.05 ppm/°C as the first form, a reset and a sweep for each supply, needs no fallback where the first form needed 11, and takes 829 CPU-seconds against 1238. An earlier version of these notes put a reset at 7 to 10 s, which a timing does not bear out. In tt_sample_1's trim deck from the signoff run of commit 87075a0, timed three times on one core with ngspice 45 and the run's ``.spiceinit`` (a shell script between the commands wrote the clock), a reset took 0.49 to 0.56 s, an operating point or a code change with its solve 0.11 to 0.12 s, and the nested sweep's 63 points 7.1 to 7.5 s. The whole deck took 14.1 to 14.4 s, so the swept points set its time. The guess matters more than the resets: with the guess of 27 °C left in place of that of -40 °C, the same sweep took 45 to 52 s, because under ``ngbehavior=hsa`` it solves each point from the guess. The trim inputs stay at 1.62 V in the sweep, far above every threshold at each supply. The characterisation runs below used the first form.
 
 It prints ``tc_ppm`` (the box TC, the worst of the three supplies), ``vref_min_v`` and ``vref_max_v`` over all 63 points, ``tc_code``, ``amp_code`` and ``vref1_zero_tc_v``. The zero-TC VREF1 is the 27 °C VREF1 less the span of VREF1 from -40 to 125 °C at 1.8 V times 300.15 K / 165 K: the code moves VREF1 by a PTAT step, so that is the VREF1 at 27 °C of the code that would give equal VREF1 at both ends. For every sample it prints the three parts of the VREF window of finding R1: ``window_residue_pct``, the least VREF of the 1.8 V sweep below the trimmed 27 °C value; ``window_half_step_pct``, half the step between the two taps beside 1.000 V; and ``window_line_pct``, the largest change from 1.62 to 1.98 V at any temperature.
 
@@ -1205,7 +1205,7 @@ The trim bench at the five corners, each over the 40 mismatch samples of the row
 
 The row limits are at most 25 ppm/°C, at least 0.995 V and at most 1.005 V. vref_high is met at every corner. tc is missed on 9 (tt, ss, ff) to 33 (fs) of the 40 samples and vref_low on 1 (ss) to 17 (fs), as the architecture expects before curvature compensation: its budget is 5 ppm/°C for the curvature left after compensation, while the uncompensated bow of this core is about 18 ppm/°C at tt (Python model without the steering pairs: 21.2 ppm/°C at its best code). None of the 200 runs failed its rows as broken, so every sample was trimmed and swept in the working state. 60 of them needed the one-by-one fallback in at least one sweep: 10 at tt, none at ss and fs, 18 at sf and 32 at ff, where an upward sweep often jumped to VREF1 at the rail or far below zero. The sum of the window's parts is above 0.45 % on 11 (ss) to 37 (fs) samples. Each corner's 40 runs took 518 s (tt), 277 s (ss), 1282 s (ff), 665 s (sf) and 293 s (fs) on two cores while three other corners ran on the other six; ff is slow because of its fallbacks. Only tt runs in CI, at the rows' 40 samples.
 
-These runs used the netlist before A1's final compensation (Loop, supply rejection and noise). The two capacitors and the resistor that it added take their own mismatch draws, which moves the kit's draws of every device after them, so the same 40 seeds give other samples: ``signoff run signoff/bandgap.toml`` with the final netlist gives at tt a tc of 17.99 to 34.36 ppm/°C (5 of 40 over 25, worst sample 28), a least vref_min of 0.99478 V (1 below 0.995) and a greatest vref_max of 1.0011 V. The circuit's DC solution is the same, since the new parts carry no DC current.
+These runs used the netlist before A1's final compensation (Loop, supply rejection and noise). The two capacitors and the resistor that it added take their own mismatch draws, which moves the kit's draws of every device after them, so the same 40 seeds give other samples. ``signoff run signoff/bandgap.toml`` of commit 87075a0, with A1's plain Miller compensation of 10.2 pF, gives at tt a tc of 18.34 to 30.90 ppm/°C (11 of 40 over 25, worst sample 12), a least vref_min of 0.99501 V (sample 18, none below 0.995) and a greatest vref_max of 1.0009 V. The indirect compensation of commit 5794d30 had given 17.99 to 34.36 ppm/°C, 0.99478 V and 1.0011 V. The circuit's DC solution is the same, since the new parts carry no DC current.
 
 The same bench without mismatch (``signoff sim signoff/bandgap.toml trim --corner tt,ss,ff,sf,fs --samples 0 --schematic``):
 
@@ -1431,7 +1431,7 @@ With the Miller compensation of 10.2 pF (``signoff sim signoff/bandgap.toml loop
 
 The 100 pF on VREF sits behind R_F's 10 MΩ and changes the margin by less than 0.02°. The margin is least at -40 °C and code 127 and grows to about 59° at 125 °C; 29 of the 30 points meet 45°.
 
-The rejection at 1 kHz is least at code 127, 125 °C and 1.62 V at every corner: there VREF1 is near 1.36 V, so A1's output device keeps only about 0.26 V of source-drain voltage and its gain falls. At mid code it is 60.2 dB or more at every point. Raising it needs loop gain at 1 kHz that the margin does not leave with this A1 (the compensation table above): more gain in A1's output stage at the top of the code range, or a core that keeps VREF1 lower at code 127. A wider output device alone is not enough: the ac bench's deck at ff, 125 °C, 1.62 V with two and four ppair_lvt_w4l4_f4 in parallel (probe, not kept) gives 55.7 and 56.7 dB at code 127 against 52.3 dB, and 60.5 dB at mid code either way.
+The rejection at 1 kHz is least at code 127, 125 °C and 1.62 V at every corner: there VREF1 is near 1.36 V, so A1's output device keeps only about 0.26 V of source-drain voltage and its gain falls. At mid code the signoff run of 87075a0 gives 50.1 dB (ff, 125 °C, 1.62 V) to 55.5 dB; the 60.2 dB or more at every point came from the indirect compensation (commit 5794d30). Raising it needs loop gain at 1 kHz that the margin does not leave with this A1 (the compensation table above): more gain in A1's output stage at the top of the code range, or a core that keeps VREF1 lower at code 127. A wider output device alone is not enough: the ac bench's deck at ff, 125 °C, 1.62 V with two and four ppair_lvt_w4l4_f4 in parallel (probe, not kept) gives 55.7 and 56.7 dB at code 127 against 52.3 dB, and 60.5 dB at mid code either way.
 
 The noise is nearly all flicker noise of the PNPs. ``.noise`` with a summary of each device's share (the noise bench's deck at tt, 27 °C, 1.8 V with ``pts_per_summary`` set, a probe not kept) gives 55.8 µVrms in all: 53.4 µVrms from the flicker term of the kit's pnp_05v5 card in the nine PNP units (AF = 1.30, KF = 4.94e-11), 16.0 µVrms from A1's input pair, 3.1 µVrms from its loads and less than 0.2 µVrms from any resistor. The single unit of Q2 carries 2 µA alone and gives 43.9 µVrms of it, each unit of Q1 10.7 µVrms. At sf, -40 °C, 1.62 V the PNPs give 91.7 of 92.9 µVrms. With AF above 1, the flicker power of n units sharing a current falls as n^-0.3, so Q2 of four units with Q1 of 32 would lower the PNP share by about a fifth; a higher leg current or a lower noise gain 1/β are the other levers. Design review B1 budgeted the core's white noise and A1's flicker noise, not the PNPs' flicker noise. Probe decks of the noise bench (copies of its runs with the core's instances repeated in the netlist, not kept) give the levers' size:
 
@@ -1482,7 +1482,55 @@ The curvature compensation (Q3, R5, A2, the steering pairs and the sink into X) 
 CI time
 -------
 
-``.ci/run`` was run on a clean clone of commit 4d4f924 under ``taskset -c 0,1``, with other runs kept off those two cores. It passed (both configurations SIGNOFF OPEN) in 1642 s (27.4 min), against the limit of 60 minutes and the 40 minutes that the project keeps for itself. The figures below are read from its log, where pytest prints its time and signoff prints each check's.
+We time ``.ci/run`` on a clean clone under ``taskset -c 0,1``, with other runs kept off those two cores. The budgets are the specification's 60 minutes for the whole run and 30 minutes for the bandgap's signoff run (spec and faults) on the schematic, which leaves room for the extracted netlist. The runs measured so far, oldest first:
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - what it added
+     - CI (s)
+     - bandgap spec + faults (s)
+   * - bec557e
+     - A1 alone
+     - 162
+     - no bandgap run
+   * - 0226b88
+     - core and trim, before the loop and noise benches
+     - 1577
+     - 860 of it the faults
+   * - f4a0a76, 0a2ba1a
+     - the trim bench's nested sweep
+     - about 2010
+     - 696 of it the faults
+   * - 72e9455
+     - A1's plain Miller compensation, the kick on every mismatch sample
+     - 2499
+     - not recorded
+   * - 8f6754c
+     - a kick that does not move OUT fails the ring row
+     - 2471
+     - not recorded
+   * - 4d4f924
+     - the kick on the corner runs only
+     - 1642
+     - 1050 + 456
+   * - 4758687
+     - documents only
+     - 1609
+     - not recorded
+   * - 57b85a0
+     - documents only
+     - 1656
+     - not recorded
+   * - 2ce10a7
+     - documents and a test (another machine)
+     - 2295
+     - 1517 + 613
+
+On the same benches (from 4d4f924 on) CI took 1609 to 1656 s on this machine and 2295 s on another, so the machine alone moves it by 40 %. Against the worst run, 2499 s (41.7 min, 72e9455), the 60-minute limit holds with 18 minutes to spare. The bandgap's signoff run does not hold its budget at the worst: 2130 s (35.5 min) at 2ce10a7 on the other machine, against 1506 s (25.1 min) here at 4d4f924. Its largest parts are the loop bench (894 s here, about 1383 s there) and the second trim run of the TC-switch fault, and the step with the slope search brings the benches within the budget.
+
+The run of 4d4f924 in detail, read from its log, where pytest prints its time and signoff prints each check's:
 
 .. list-table::
    :header-rows: 1
@@ -1513,5 +1561,3 @@ CI time
      - signoff extract of the rings and routes, the own layout check
 
 In the spec check the benches' runs add up, over both cores, to 894 s for the loop bench, 464 s for the trim bench, 233 s for the single-bit bench, 185 s for the ac bench, 115 s for the noise bench, 96 s for the op bench and 95 s for the a1 bench (run folders of the same clone). The a1 bench took 1335 s in the run of 8f6754c, when every mismatch sample also ran the kick's transient, which only the a1_ring row's corner runs read, and that commit's whole CI took 2471 s. The loop bench's ac analyses each solve their operating point again, and it is now the largest part.
-
-Earlier runs: commit f4a0a76 (the trim bench's nested sweep) took about 2010 s, 8f6754c (A1's kick check) 2471 s, 0226b88 (the bandgap's core and trim) 1577 s, 860 s of it the faults, and bec557e (A1 alone) 162 s.

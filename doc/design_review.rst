@@ -62,7 +62,7 @@ The state column names the run or test that covers a finding, or says planned.
      - Pfet bypass switches several millimetres wide in n-wells at VDD couple supply ripple into the stacks through the well junctions, about -54 dB at 1 kHz against a limit of 60 dB.
      - No switch well is tied to VDD. The switches are nfets in isolated p-wells, and the change of their on-resistance from 1.62 to 1.98 V times I_PTAT is budgeted (first cut below 100 Ω per stack).
      - The psrr row at every corner.
-     - passing in layout: every switch cell has its body and its deep n-well on pins of their own (BODY, DNW), and in the transmission gates (tg_* cells) the pfet's n-well is the DNW pin, so it can sit on the segment's upper terminal; benches/tgate.sp puts it there; met on the schematic: the single-bit rows (see L3); missed on the schematic: the psrr row (benches/ac.sp, signoff sim signoff/bandgap.toml ac --corner tt,ss,ff,sf,fs --schematic) gives 52.3 to 66.7 dB at 1 kHz, 9 of 30 points below 60 dB, each at code 127 and eight of them at 125 °C, where A1's output device is short of headroom; the stacks' wells are not the path that limits it, and at mid code every point gives 60.2 dB or more
+     - passing in layout: every switch cell has its body and its deep n-well on pins of their own (BODY, DNW), and in the transmission gates (tg_* cells) the pfet's n-well is the DNW pin, so it can sit on the segment's upper terminal; benches/tgate.sp puts it there; met on the schematic: the single-bit rows (see L3); missed on the schematic: the psrr row (benches/ac.sp) gives 45.7 to 53.5 dB at 1 kHz with A1's plain Miller compensation, every one of the 30 points below 60 dB and the least at code 127, 125 °C and 1.62 V, where A1's output device is short of headroom, and 50.1 to 55.5 dB at mid code (signoff run signoff/bandgap.toml of commit 87075a0); the indirect compensation had given 52.3 to 66.7 dB and 60.2 dB or more at mid code (commit 5794d30) but oscillated; the stacks' wells are not the path that limits it
    * - B4, CI cannot finish in 60 minutes on 2 cores
      - serious
      - About 300 simulations of the RC-extracted bandgap (40 trim samples, 30 points for each of the ac, noise and op rows, 20 start-up transients and the faults) at 10 to 60 s each take more than an hour on two cores.
@@ -122,7 +122,7 @@ The state column names the run or test that covers a finding, or says planned.
      - The rows trim each sample at 27 °C and 1.8 V, but the slope search fits codes 0 and 127 over temperature. With 27 °C readings alone the code follows VREF1's level, and 0.5 mV of A1 offset times 19.5 leaves about 27 ppm/°C.
      - One trim procedure that reads only 27 °C and 1.8 V is used in the trim bench, with A1's offset budgeted for it. The slope search stays as the trim study.
      - The tc, vref_low and vref_high rows of signoff/bandgap.toml over 40 samples, the a1_offset row, and the trim study.
-     - met on the schematic: A1's offset budget, the a1_offset row of signoff/bandgap.toml (benches/a1.sp, 40 samples at tt), gives 0.092 mV σ against 0.12 mV in signoff run signoff/bandgap.toml, with a Pelgrom estimate of 0.121 mV in doc/design_notes.rst; pending while A1 has no layout; built: benches/trim.sp trims each sample from readings at 27 °C and 1.8 V only; missed on the schematic: over 40 samples at tt, tc 18.0 to 34.4 ppm/°C (5 over 25) and vref_low down to 0.99478 V (1 below 0.995), with vref_high met at 1.0011 V (signoff run signoff/bandgap.toml with A1's final compensation; 18.0 to 39.7 ppm/°C and 0.99383 V with the draws before it), and at the other corners as in doc/design_notes.rst; the misses wait for curvature compensation (issue 14)
+     - met on the schematic: A1's offset budget, the a1_offset row of signoff/bandgap.toml (benches/a1.sp, 40 samples at tt), gives 0.092 mV σ against 0.12 mV in signoff run signoff/bandgap.toml, with a Pelgrom estimate of 0.121 mV in doc/design_notes.rst; pending while A1 has no layout; built: benches/trim.sp trims each sample from readings at 27 °C and 1.8 V only; missed on the schematic: over 40 samples at tt, tc 18.3 to 30.9 ppm/°C (11 over 25), with vref_low met at 0.99501 V and vref_high at 1.0009 V (signoff run signoff/bandgap.toml of commit 87075a0, A1's plain Miller compensation; 18.0 to 34.4 ppm/°C and 0.99478 V with the indirect compensation of commit 5794d30), and at the other corners as in doc/design_notes.rst; the misses wait for the slope search and curvature compensation
    * - Second round, A1's offset budget of 0.12 mV σ
      - the project's: serious
      - The second round found the budget sound with a thin margin: the 3000 µm² pair gives 0.074 mV σ, and loads of about 1000 µm² at 0.2 V of overdrive add the rest.
