@@ -1527,8 +1527,12 @@ We time ``.ci/run`` on a clean clone under ``taskset -c 0,1``, with other runs k
      - documents and a test (another machine)
      - 2295
      - 1517 + 613
+   * - 748c89b
+     - checks' cases and documents (issue 19), with other runs on the six other cores and a timing probe on core 0 for about two minutes
+     - 1920
+     - 1238 + 528
 
-On the same benches (from 4d4f924 on) CI took 1609 to 1656 s on this machine and 2295 s on another, so the machine alone moves it by 40 %. Against the worst run, 2499 s (41.7 min, 72e9455), the 60-minute limit holds with 18 minutes to spare. The bandgap's signoff run does not hold its budget at the worst: 2130 s (35.5 min) at 2ce10a7 on the other machine, against 1506 s (25.1 min) here at 4d4f924. Its largest parts are the loop bench (894 s here, about 1383 s there) and the second trim run of the TC-switch fault, and the step with the slope search brings the benches within the budget.
+On the same benches (from 4d4f924 on) CI took 1609 to 1920 s on this machine and 2295 s on another, so the machine and the load beside the two cores move it by 40 %. Against the worst run, 2499 s (41.7 min, 72e9455), the 60-minute limit holds with 18 minutes to spare. The bandgap's signoff run does not hold its budget at the worst: 2130 s (35.5 min) at 2ce10a7 on the other machine, against 1506 s (25.1 min) here at 4d4f924. Its largest parts are the loop bench (894 s here, about 1383 s there) and the second trim run of the TC-switch fault, and the step with the slope search brings the benches within the budget.
 
 The run of 4d4f924 in detail, read from its log, where pytest prints its time and signoff prints each check's:
 
