@@ -6,6 +6,7 @@ S {}
 E {}
 T {A1: nfet input pair, split-length pfet_01v8_lvt load, Miller compensation of 10.2 pF from OUT into the output device's gate} -20 -200 0 0 0.3 0.3 {}
 T {INM (node A) drives the diode side, so OUT falls when V(A) rises above V(B)} -20 -160 0 0 0.25 0.25 {}
+T {DRIVE and DRIVE2 source the core's 8 uA and the string's 2.25 uA at the load's current density} -20 -130 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -100 0 0 {name=p1 lab=INP}
 C {ipin.sym} -200 -70 0 0 {name=p2 lab=INM}
 C {opin.sym} -120 -100 0 0 {name=p3 lab=OUT}
@@ -36,6 +37,13 @@ C {lab_pin.sym} 580 0 0 0 {name=l_DRIVE_GA lab=nd2}
 C {lab_pin.sym} 580 20 0 0 {name=l_DRIVE_GB lab=nd2}
 C {lab_pin.sym} 780 80 0 1 {name=l_DRIVE_S lab=VDD}
 C {lab_pin.sym} 780 -60 0 1 {name=l_DRIVE_NW lab=VDD}
+C {ppair_lvt_w4l4_f4.sym} 600 200 0 0 {name=DRIVE2}
+C {lab_pin.sym} 820 200 0 1 {name=l_DRIVE2_DA lab=OUT}
+C {lab_pin.sym} 820 220 0 1 {name=l_DRIVE2_DB lab=OUT}
+C {lab_pin.sym} 580 200 0 0 {name=l_DRIVE2_GA lab=nd2}
+C {lab_pin.sym} 580 220 0 0 {name=l_DRIVE2_GB lab=nd2}
+C {lab_pin.sym} 780 280 0 1 {name=l_DRIVE2_S lab=VDD}
+C {lab_pin.sym} 780 140 0 1 {name=l_DRIVE2_NW lab=VDD}
 C {mim_w29_2x1.sym} 600 400 0 0 {name=COMP}
 C {lab_pin.sym} 740 400 0 1 {name=l_COMP_TOP lab=OUT}
 C {lab_pin.sym} 740 420 0 1 {name=l_COMP_BOT lab=nd2}

@@ -31,16 +31,16 @@ C {lab_pin.sym} 100 0 0 1 {name=l_A1_OUT lab=VREF1}
 C {lab_pin.sym} -20 40 0 0 {name=l_A1_IB lab=IB}
 C {lab_pin.sym} 60 -60 0 1 {name=l_A1_VDD lab=VDD}
 C {lab_pin.sym} 60 100 0 1 {name=l_A1_VSS lab=VSS}
-C {res_w573_r4.sym} 400 0 0 0 {name=R4}
+C {res_w573_r4_4u.sym} 400 0 0 0 {name=R4}
 C {lab_pin.sym} 380 0 0 0 {name=l_R4_A0 lab=VREF1}
-C {lab_pin.sym} 580 0 0 1 {name=l_R4_B0 lab=X}
-C {lab_pin.sym} 540 60 0 1 {name=l_R4_VSS lab=VSS}
-C {res_w573_rab.sym} 400 300 0 0 {name=RAB}
+C {lab_pin.sym} 620 0 0 1 {name=l_R4_B0 lab=X}
+C {lab_pin.sym} 580 60 0 1 {name=l_R4_VSS lab=VSS}
+C {res_w573_rab_4u.sym} 400 300 0 0 {name=RAB}
 C {lab_pin.sym} 380 300 0 0 {name=l_RAB_A0 lab=X}
-C {lab_pin.sym} 580 300 0 1 {name=l_RAB_B0 lab=A}
+C {lab_pin.sym} 620 300 0 1 {name=l_RAB_B0 lab=A}
 C {lab_pin.sym} 380 320 0 0 {name=l_RAB_A1 lab=X}
-C {lab_pin.sym} 580 320 0 1 {name=l_RAB_B1 lab=B}
-C {lab_pin.sym} 540 380 0 1 {name=l_RAB_VSS lab=VSS}
+C {lab_pin.sym} 620 320 0 1 {name=l_RAB_B1 lab=B}
+C {lab_pin.sym} 580 380 0 1 {name=l_RAB_VSS lab=VSS}
 C {stack.sym} 900 0 0 0 {name=STACKA}
 C {lab_pin.sym} 1080 180 0 1 {name=l_STACKA_TOP lab=A}
 C {lab_pin.sym} 1040 180 0 1 {name=l_STACKA_BOT lab=SA}
@@ -65,16 +65,56 @@ C {lab_pin.sym} 880 600 0 0 {name=l_STACKB_C5 lab=TRIM_TC5}
 C {lab_pin.sym} 880 620 0 0 {name=l_STACKB_C6 lab=TRIM_TC6}
 C {lab_pin.sym} 1080 440 0 1 {name=l_STACKB_VDD lab=VDD}
 C {lab_pin.sym} 1000 680 0 1 {name=l_STACKB_VSS lab=VSS}
-C {res_w573_r3.sym} 1400 0 0 0 {name=R3}
+C {res_w573_r3_4u.sym} 1400 0 0 0 {name=R3}
 C {lab_pin.sym} 1380 0 0 0 {name=l_R3_A0 lab=SA}
-C {lab_pin.sym} 1580 0 0 1 {name=l_R3_B0 lab=EA}
-C {lab_pin.sym} 1540 60 0 1 {name=l_R3_VSS lab=VSS}
-C {pnp_e340.sym} 1400 400 0 0 {name=Q}
-C {lab_pin.sym} 1580 400 0 1 {name=l_Q_E1 lab=EB}
-C {lab_pin.sym} 1580 420 0 1 {name=l_Q_E8 lab=EA}
-C {lab_pin.sym} 1580 440 0 1 {name=l_Q_B lab=VSS}
-C {lab_pin.sym} 1540 500 0 0 {name=l_Q_VSS lab=VSS}
-C {res_w069_ends.sym} 0 1200 0 0 {name=ENDS}
+C {lab_pin.sym} 1620 0 0 1 {name=l_R3_B0 lab=EA}
+C {lab_pin.sym} 1580 60 0 1 {name=l_R3_VSS lab=VSS}
+C {pnp_e340.sym} 1400 400 0 0 {name=Q1}
+C {lab_pin.sym} 1580 400 0 1 {name=l_Q1_E1 lab=EB}
+C {lab_pin.sym} 1580 420 0 1 {name=l_Q1_E8 lab=EA}
+C {lab_pin.sym} 1580 440 0 1 {name=l_Q1_B lab=VSS}
+C {lab_pin.sym} 1540 500 0 0 {name=l_Q1_VSS lab=VSS}
+C {pnp_e340.sym} 1700 400 0 0 {name=Q2}
+C {lab_pin.sym} 1880 400 0 1 {name=l_Q2_E1 lab=EB}
+C {lab_pin.sym} 1880 420 0 1 {name=l_Q2_E8 lab=EA}
+C {lab_pin.sym} 1880 440 0 1 {name=l_Q2_B lab=VSS}
+C {lab_pin.sym} 1840 500 0 0 {name=l_Q2_VSS lab=VSS}
+C {pnp_e340.sym} 2000 400 0 0 {name=Q3}
+C {lab_pin.sym} 2180 400 0 1 {name=l_Q3_E1 lab=EB}
+C {lab_pin.sym} 2180 420 0 1 {name=l_Q3_E8 lab=EA}
+C {lab_pin.sym} 2180 440 0 1 {name=l_Q3_B lab=VSS}
+C {lab_pin.sym} 2140 500 0 0 {name=l_Q3_VSS lab=VSS}
+C {pnp_e340.sym} 1400 700 0 0 {name=Q4}
+C {lab_pin.sym} 1580 700 0 1 {name=l_Q4_E1 lab=EB}
+C {lab_pin.sym} 1580 720 0 1 {name=l_Q4_E8 lab=EA}
+C {lab_pin.sym} 1580 740 0 1 {name=l_Q4_B lab=VSS}
+C {lab_pin.sym} 1540 800 0 0 {name=l_Q4_VSS lab=VSS}
+C {pnp_e340.sym} 1700 700 0 0 {name=Q5}
+C {lab_pin.sym} 1880 700 0 1 {name=l_Q5_E1 lab=EB}
+C {lab_pin.sym} 1880 720 0 1 {name=l_Q5_E8 lab=EA}
+C {lab_pin.sym} 1880 740 0 1 {name=l_Q5_B lab=VSS}
+C {lab_pin.sym} 1840 800 0 0 {name=l_Q5_VSS lab=VSS}
+C {pnp_e340.sym} 2000 700 0 0 {name=Q6}
+C {lab_pin.sym} 2180 700 0 1 {name=l_Q6_E1 lab=EB}
+C {lab_pin.sym} 2180 720 0 1 {name=l_Q6_E8 lab=EA}
+C {lab_pin.sym} 2180 740 0 1 {name=l_Q6_B lab=VSS}
+C {lab_pin.sym} 2140 800 0 0 {name=l_Q6_VSS lab=VSS}
+C {pnp_e340.sym} 1400 1000 0 0 {name=Q7}
+C {lab_pin.sym} 1580 1000 0 1 {name=l_Q7_E1 lab=EB}
+C {lab_pin.sym} 1580 1020 0 1 {name=l_Q7_E8 lab=EA}
+C {lab_pin.sym} 1580 1040 0 1 {name=l_Q7_B lab=VSS}
+C {lab_pin.sym} 1540 1100 0 0 {name=l_Q7_VSS lab=VSS}
+C {pnp_e340.sym} 1700 1000 0 0 {name=Q8}
+C {lab_pin.sym} 1880 1000 0 1 {name=l_Q8_E1 lab=EB}
+C {lab_pin.sym} 1880 1020 0 1 {name=l_Q8_E8 lab=EA}
+C {lab_pin.sym} 1880 1040 0 1 {name=l_Q8_B lab=VSS}
+C {lab_pin.sym} 1840 1100 0 0 {name=l_Q8_VSS lab=VSS}
+C {pnp_e340.sym} 2000 1000 0 0 {name=Q9}
+C {lab_pin.sym} 2180 1000 0 1 {name=l_Q9_E1 lab=EB}
+C {lab_pin.sym} 2180 1020 0 1 {name=l_Q9_E8 lab=EA}
+C {lab_pin.sym} 2180 1040 0 1 {name=l_Q9_B lab=VSS}
+C {lab_pin.sym} 2140 1100 0 0 {name=l_Q9_VSS lab=VSS}
+C {res_w069_ends_4u.sym} 0 1200 0 0 {name=ENDS}
 C {lab_pin.sym} -20 1200 0 0 {name=l_ENDS_A0 lab=VREF1}
 C {lab_pin.sym} 220 1200 0 1 {name=l_ENDS_B0 lab=T31}
 C {lab_pin.sym} -20 1220 0 0 {name=l_ENDS_A1 lab=T0}
@@ -156,10 +196,10 @@ C {lab_pin.sym} 1180 1200 0 1 {name=l_TREE_O lab=TAP}
 C {lab_pin.sym} 1140 1980 0 1 {name=l_TREE_WELL lab=VREF1}
 C {lab_pin.sym} 1140 1140 0 1 {name=l_TREE_VDD lab=VDD}
 C {lab_pin.sym} 1100 1980 0 1 {name=l_TREE_VSS lab=VSS}
-C {res_w035_rf.sym} 1600 1200 0 0 {name=RF}
+C {res_w035_rf40.sym} 1600 1200 0 0 {name=RF}
 C {lab_pin.sym} 1580 1200 0 0 {name=l_RF_A0 lab=TAP}
-C {lab_pin.sym} 1780 1200 0 1 {name=l_RF_B0 lab=VREF}
-C {lab_pin.sym} 1740 1260 0 1 {name=l_RF_VSS lab=VSS}
+C {lab_pin.sym} 1820 1200 0 1 {name=l_RF_B0 lab=VREF}
+C {lab_pin.sym} 1780 1260 0 1 {name=l_RF_VSS lab=VSS}
 C {tg_lvt_n2_p6.sym} 1600 1600 0 0 {name=BYPASS}
 C {lab_pin.sym} 1820 1600 0 1 {name=l_BYPASS_D lab=VREF}
 C {lab_pin.sym} 1780 1680 0 1 {name=l_BYPASS_S lab=TAP}

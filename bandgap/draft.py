@@ -81,7 +81,7 @@ def tcbit(name, switch, title):
 
 
 def stack():
-    out = header("One TC stack: seven binary groups of 747 ohm units, each bypassed by a transmission gate "
+    out = header("One TC stack: seven binary groups of 373.5 ohm units, each bypassed by a transmission gate "
                  "while its bit is low")
     out += ports([("iopin", "TOP"), ("iopin", "BOT")] + [("ipin", f"C{k}") for k in range(7)]
                  + [("iopin", "VDD"), ("iopin", "VSS")])
@@ -90,7 +90,7 @@ def stack():
     for k in range(7):
         nets[f"A{k}"] = node[k]
         nets[f"B{k}"] = node[k + 1]
-    out += instance("R", "res_w573_rtemp", 0, 0, nets)
+    out += instance("R", "res_w573_rtemp_4u", 0, 0, nets)
     for k in range(7):
         bit = 6 - k
         symbol = "tcbit_top" if bit == 0 else "tcbit"
@@ -152,13 +152,16 @@ def bandgap():
     out += ports(spec)
     code = {f"C{k}": f"TRIM_TC{k}" for k in range(7)}
     out += instance("A1", "a1", 0, 0, {"INP": "B", "INM": "A", "OUT": "VREF1", "IB": "IB", "VDD": "VDD", "VSS": "VSS"})
-    out += instance("R4", "res_w573_r4", 400, 0, {"A0": "VREF1", "B0": "X", "VSS": "VSS"})
-    out += instance("RAB", "res_w573_rab", 400, 300, {"A0": "X", "B0": "A", "A1": "X", "B1": "B", "VSS": "VSS"})
+    out += instance("R4", "res_w573_r4_4u", 400, 0, {"A0": "VREF1", "B0": "X", "VSS": "VSS"})
+    out += instance("RAB", "res_w573_rab_4u", 400, 300, {"A0": "X", "B0": "A", "A1": "X", "B1": "B", "VSS": "VSS"})
     out += instance("STACKA", "stack", 900, 0, dict(code, TOP="A", BOT="SA", VDD="VDD", VSS="VSS"))
     out += instance("STACKB", "stack", 900, 500, dict(code, TOP="B", BOT="EB", VDD="VDD", VSS="VSS"))
-    out += instance("R3", "res_w573_r3", 1400, 0, {"A0": "SA", "B0": "EA", "VSS": "VSS"})
-    out += instance("Q", "pnp_e340", 1400, 400, {"E1": "EB", "E8": "EA", "B": "VSS", "VSS": "VSS"})
-    out += instance("ENDS", "res_w069_ends", 0, 1200, {"A0": "VREF1", "B0": "T31", "A1": "T0", "B1": "VSS", "VSS": "VSS"})
+    out += instance("R3", "res_w573_r3_4u", 1400, 0, {"A0": "SA", "B0": "EA", "VSS": "VSS"})
+    # nine arrays placed 3 x 3: Q2 is their nine centre units, Q1 the 72 outer units
+    for k in range(9):
+        out += instance(f"Q{k + 1}", "pnp_e340", 1400 + 300 * (k % 3), 400 + 300 * (k // 3),
+                        {"E1": "EB", "E8": "EA", "B": "VSS", "VSS": "VSS"})
+    out += instance("ENDS", "res_w069_ends_4u", 0, 1200, {"A0": "VREF1", "B0": "T31", "A1": "T0", "B1": "VSS", "VSS": "VSS"})
     string = {"A0": "T0", "B0": "T31", "VSS": "VSS"}
     string.update({f"T{k}": f"T{k}" for k in range(1, 31)})
     out += instance("STRING", "res_w285_l074_s31", 400, 1200, string)
@@ -166,15 +169,15 @@ def bandgap():
     taps.update({f"S{b}": f"TRIM_AMP{b}" for b in range(5)})
     taps.update({"O": "TAP", "WELL": "VREF1", "VDD": "VDD", "VSS": "VSS"})
     out += instance("TREE", "tree", 1000, 1200, taps)
-    out += instance("RF", "res_w035_rf", 1600, 1200, {"A0": "TAP", "B0": "VREF", "VSS": "VSS"})
+    out += instance("RF", "res_w035_rf40", 1600, 1200, {"A0": "TAP", "B0": "VREF", "VSS": "VSS"})
     out += instance("BYPASS", "tg_lvt_n2_p6", 1600, 1600,
                     {"D": "VREF", "S": "TAP", "G": "VSS", "GB": "VDD", "BODY": "VSS", "DNW": "VREF1"})
     save("bandgap", out)
 
 
 def main():
-    tcbit("tcbit", "tg_lvt_n50_p200", "One bit of a TC stack: the segment between UP and LO is bypassed while C is low")
-    tcbit("tcbit_top", "tg_lvt_n50_p240", "Bit 0 of a TC stack, at its top, with the larger pfet")
+    tcbit("tcbit", "tg_lvt_n100_p400", "One bit of a TC stack: the segment between UP and LO is bypassed while C is low")
+    tcbit("tcbit_top", "tg_lvt_n100_p480", "Bit 0 of a TC stack, at its top, with the larger pfet")
     stack()
     for n in (2, 4, 8, 16, 32):
         mux(n)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {One TC stack: seven binary groups of 747 ohm units, each bypassed by a transmission gate while its bit is low} 0 -300 0 0 0.3 0.3 {}
+T {One TC stack: seven binary groups of 373.5 ohm units, each bypassed by a transmission gate while its bit is low} 0 -300 0 0 0.3 0.3 {}
 T {Written by bandgap/draft.py} 0 -340 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=TOP}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=BOT}
@@ -17,7 +17,7 @@ C {ipin.sym} -400 10 0 0 {name=p8 lab=C5}
 C {ipin.sym} -400 40 0 0 {name=p9 lab=C6}
 C {iopin.sym} -400 70 0 0 {name=p10 lab=VDD}
 C {iopin.sym} -400 100 0 0 {name=p11 lab=VSS}
-C {res_w573_rtemp.sym} 0 0 0 0 {name=R}
+C {res_w573_rtemp_4u.sym} 0 0 0 0 {name=R}
 C {lab_pin.sym} -20 0 0 0 {name=l_R_A0 lab=BOT}
 C {lab_pin.sym} 220 0 0 1 {name=l_R_B0 lab=n1}
 C {lab_pin.sym} -20 20 0 0 {name=l_R_A1 lab=n1}

@@ -16,7 +16,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l_INV_A lab=C}
 C {lab_pin.sym} 180 0 0 1 {name=l_INV_Y lab=CB}
 C {lab_pin.sym} 140 -60 0 1 {name=l_INV_VDD lab=VDD}
 C {lab_pin.sym} 140 60 0 1 {name=l_INV_VSS lab=VSS}
-C {tg_lvt_n50_p200.sym} 400 0 0 0 {name=SW}
+C {tg_lvt_n100_p400.sym} 400 0 0 0 {name=SW}
 C {lab_pin.sym} 660 0 0 1 {name=l_SW_D lab=UP}
 C {lab_pin.sym} 620 80 0 1 {name=l_SW_S lab=LO}
 C {lab_pin.sym} 380 0 0 0 {name=l_SW_G lab=CB}

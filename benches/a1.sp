@@ -6,20 +6,22 @@ Vsupply vdd 0 {vdd}
 Ibias vdd ib 1u
 
 * COMMON MODE FROM V_EB2
-* one PNP unit on I_PTAT gives V(A) at code 0; code 127 adds I_PTAT times 127 units of 747 ohm
-Bptat 0 emitter I = 2e-6 * (temper + 273.15) / 300.15
+* one PNP unit at a ninth of I_PTAT stands for Q2's nine and gives V(A) at code 0; code 127 adds I_PTAT
+* times 127 units of 373.5 ohm
+Bptat 0 emitter I = 4e-6 / 9 * (temper + 273.15) / 300.15
 X_q emitter e8 0 0 pnp_e340
 Ve8 e8 0 0
-Bhigh cm_high 0 V = v(emitter) + 127 * 747 * 2e-6 * (temper + 273.15) / 300.15
+Bhigh cm_high 0 V = v(emitter) + 127 * 373.5 * 4e-6 * (temper + 273.15) / 300.15
 
 * AMPLIFIER
-* B at the non-inverting input through the sense node's 43 kohm, A through 55 kohm (mid code);
-* the output sits at VREF1 = 1.224 V through a unity feedback with a DC level shift
+* B at the non-inverting input through the sense node's 22 kohm, A through 28 kohm (mid code); the
+* core and the string load OUT with about 10 uA at VREF1 = 1.224 V, which sits there through a unity
+* feedback with a DC level shift
 Einp inp_src 0 vcm_pick 0 1
-Rinp inp_src inp 43k
-Rinm inm_src inm 55k
+Rinp inp_src inp 22k
+Rinm inm_src inm 28k
 X_a1 inp inm out ib vdd 0 a1
-Rcore out 0 185k
+Rcore out 0 120k
 Ccore out 0 2p
 Ikick 0 out pulse(0 50n 2u 10n 10n 1u 1)
 * MC_MM_SWITCH on a source of its own, so that the control block can tell a mismatch sample

@@ -36,19 +36,38 @@ Vs_smalloff s_smalloff 0 0.5
 Vd_smalloff d_smalloff 0 0.63
 X_smalloff d_smalloff s_smalloff 0 vdd s_smalloff d_smalloff tg_lvt_n2_p6
 
-* TC STACK AT CODE 0
-* seven gates in series on top of the emitter of one PNP unit, fed with I_PTAT = 2 uA at 27 C; bits 6 to
-* 1 use the largest bit's gate and bit 0, at the top, its own
-Bptat 0 n7 I = 2e-6 * (temper + 273.15) / 300.15
-X_q n0 e8 0 0 pnp_e340
+* TC STACKS AT CODE 0
+* seven gates in series on top of the emitter of Q2, as at code 0 where every segment is bypassed; bits 6
+* to 1 use the largest bit's gate and bit 0, at the top, its own. Stack n is the 2 uA core's, on one PNP
+* unit; stack w is the 4 uA core's, on the centre units of nine arrays.
+Bptat_n 0 top_n I = 2e-6 * (temper + 273.15) / 300.15
+X_q bot_n e8 0 0 pnp_e340
 Ve8 e8 0 0
-X_s1 n1 n0 gon 0 n0 n1 tg_lvt_n50_p200
+X_s1 n1 bot_n gon 0 bot_n n1 tg_lvt_n50_p200
 X_s2 n2 n1 gon 0 n1 n2 tg_lvt_n50_p200
 X_s3 n3 n2 gon 0 n2 n3 tg_lvt_n50_p200
 X_s4 n4 n3 gon 0 n3 n4 tg_lvt_n50_p200
 X_s5 n5 n4 gon 0 n4 n5 tg_lvt_n50_p200
 X_s6 n6 n5 gon 0 n5 n6 tg_lvt_n50_p200
-X_s7 n7 n6 gon 0 n6 n7 tg_lvt_n50_p240
+X_s7 top_n n6 gon 0 n6 top_n tg_lvt_n50_p240
+
+Bptat_w 0 top_w I = 4e-6 * (temper + 273.15) / 300.15
+X_q1 bot_w 0 0 0 pnp_e340
+X_q2 bot_w 0 0 0 pnp_e340
+X_q3 bot_w 0 0 0 pnp_e340
+X_q4 bot_w 0 0 0 pnp_e340
+X_q5 bot_w 0 0 0 pnp_e340
+X_q6 bot_w 0 0 0 pnp_e340
+X_q7 bot_w 0 0 0 pnp_e340
+X_q8 bot_w 0 0 0 pnp_e340
+X_q9 bot_w 0 0 0 pnp_e340
+X_w1 w1 bot_w gon 0 bot_w w1 tg_lvt_n100_p400
+X_w2 w2 w1 gon 0 w1 w2 tg_lvt_n100_p400
+X_w3 w3 w2 gon 0 w2 w3 tg_lvt_n100_p400
+X_w4 w4 w3 gon 0 w3 w4 tg_lvt_n100_p400
+X_w5 w5 w4 gon 0 w4 w5 tg_lvt_n100_p400
+X_w6 w6 w5 gon 0 w5 w6 tg_lvt_n100_p400
+X_w7 top_w w6 gon 0 w6 top_w tg_lvt_n100_p480
 
 .control
 op
@@ -61,78 +80,77 @@ foreach gate bigoff smalloff
   print leak_na
 end
 
-* STACK OVER TEMPERATURE AND SUPPLY
+* STACKS OVER TEMPERATURE AND SUPPLY
 * the drop across the seven gates at -40, 27 and 125 C and at 1.62 and 1.98 V, kept in control variables
 * because every op starts a new plot. The part that is not PTAT is the drop less its 27 C value scaled by
 * absolute temperature, and the figure is its span over the three temperatures.
-option temp = -40
-alter vsupply dc = 1.62
-alter von dc = 1.62
-op
-let drop = v(n7) - v(n0)
-set drop_cold_low = "$&drop"
-alter vsupply dc = 1.98
-alter von dc = 1.98
-op
-let drop = v(n7) - v(n0)
-set drop_cold_high = "$&drop"
-let emitter = v(n0)
-set emitter_cold = "$&emitter"
-option temp = 27
-alter vsupply dc = 1.62
-alter von dc = 1.62
-op
-let drop = v(n7) - v(n0)
-set drop_room_low = "$&drop"
-alter vsupply dc = 1.98
-alter von dc = 1.98
-op
-let drop = v(n7) - v(n0)
-set drop_room_high = "$&drop"
-let emitter = v(n0)
-set emitter_room = "$&emitter"
-option temp = 125
-alter vsupply dc = 1.62
-alter von dc = 1.62
-op
-let drop = v(n7) - v(n0)
-set drop_hot_low = "$&drop"
-alter vsupply dc = 1.98
-alter von dc = 1.98
-op
-let drop = v(n7) - v(n0)
-set drop_hot_high = "$&drop"
-let emitter = v(n0)
-set emitter_hot = "$&emitter"
-let stack_mv_40 = 1000 * $drop_cold_low
-let stack_mv_27 = 1000 * $drop_room_low
-let stack_mv_125 = 1000 * $drop_hot_low
-let veb_mv_40 = 1000 * $emitter_cold
-let veb_mv_125 = 1000 * $emitter_hot
-print stack_mv_40 stack_mv_27 stack_mv_125 veb_mv_40 veb_mv_125
-let spans = vector(2)
-let residue = vector(3)
-let residue[0] = $drop_cold_low - $drop_room_low * 233.15 / 300.15
-let residue[1] = 0
-let residue[2] = $drop_hot_low - $drop_room_low * 398.15 / 300.15
-let span = vecmax(residue) - vecmin(residue)
-set span_low = "$&span"
-let residue = vector(3)
-let residue[0] = $drop_cold_high - $drop_room_high * 233.15 / 300.15
-let residue[1] = 0
-let residue[2] = $drop_hot_high - $drop_room_high * 398.15 / 300.15
-let span = vecmax(residue) - vecmin(residue)
-set span_high = "$&span"
-let stack_temp_mv = 1000 * $span_low
-if $span_high > $span_low
-  let stack_temp_mv = 1000 * $span_high
+foreach part n w
+  option temp = -40
+  alter vsupply dc = 1.62
+  alter von dc = 1.62
+  op
+  let drop = v(top_$part) - v(bot_$part)
+  set drop_cold_low = "$&drop"
+  alter vsupply dc = 1.98
+  alter von dc = 1.98
+  op
+  let drop = v(top_$part) - v(bot_$part)
+  set drop_cold_high = "$&drop"
+  let emitter = v(bot_$part)
+  set emitter_cold = "$&emitter"
+  option temp = 27
+  alter vsupply dc = 1.62
+  alter von dc = 1.62
+  op
+  let drop = v(top_$part) - v(bot_$part)
+  set drop_room_low = "$&drop"
+  alter vsupply dc = 1.98
+  alter von dc = 1.98
+  op
+  let drop = v(top_$part) - v(bot_$part)
+  set drop_room_high = "$&drop"
+  option temp = 125
+  alter vsupply dc = 1.62
+  alter von dc = 1.62
+  op
+  let drop = v(top_$part) - v(bot_$part)
+  set drop_hot_low = "$&drop"
+  alter vsupply dc = 1.98
+  alter von dc = 1.98
+  op
+  let drop = v(top_$part) - v(bot_$part)
+  set drop_hot_high = "$&drop"
+  let emitter = v(bot_$part)
+  set emitter_hot = "$&emitter"
+  let stack_mv_40_$part = 1000 * $drop_cold_low
+  let stack_mv_27_$part = 1000 * $drop_room_low
+  let stack_mv_125_$part = 1000 * $drop_hot_low
+  let veb_mv_40_$part = 1000 * $emitter_cold
+  let veb_mv_125_$part = 1000 * $emitter_hot
+  print stack_mv_40_$part stack_mv_27_$part stack_mv_125_$part veb_mv_40_$part veb_mv_125_$part
+  let residue = vector(3)
+  let residue[0] = $drop_cold_low - $drop_room_low * 233.15 / 300.15
+  let residue[1] = 0
+  let residue[2] = $drop_hot_low - $drop_room_low * 398.15 / 300.15
+  let span = vecmax(residue) - vecmin(residue)
+  set span_low = "$&span"
+  let residue = vector(3)
+  let residue[0] = $drop_cold_high - $drop_room_high * 233.15 / 300.15
+  let residue[1] = 0
+  let residue[2] = $drop_hot_high - $drop_room_high * 398.15 / 300.15
+  let span = vecmax(residue) - vecmin(residue)
+  set span_high = "$&span"
+  let stack_temp_mv_$part = 1000 * $span_low
+  if $span_high > $span_low
+    let stack_temp_mv_$part = 1000 * $span_high
+  end
+  let steps = vector(3)
+  let steps[0] = abs($drop_cold_high - $drop_cold_low)
+  let steps[1] = abs($drop_room_high - $drop_room_low)
+  let steps[2] = abs($drop_hot_high - $drop_hot_low)
+  let stack_supply_mv_$part = 1000 * vecmax(steps)
+  print stack_temp_mv_$part
+  print stack_supply_mv_$part
 end
-let steps = vector(3)
-let steps[0] = abs($drop_cold_high - $drop_cold_low)
-let steps[1] = abs($drop_room_high - $drop_room_low)
-let steps[2] = abs($drop_hot_high - $drop_hot_low)
-let stack_supply_mv = 1000 * vecmax(steps)
-print stack_temp_mv
-print stack_supply_mv
 .endc
 .end

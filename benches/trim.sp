@@ -1,4 +1,4 @@
-trim: TC code and tap from 27 C and 1.8 V readings, then VREF over -40 to 125 C at 1.62, 1.8 and 1.98 V
+trim: TC code by the slope search, tap at 27 C and 1.8 V, then VREF over -40 to 125 C at 1.62, 1.8 and 1.98 V
 
 .include $ROOT/benches/bandgap_drive.inc
 X_bg vdd 0 vref vref1 tc0 tc1 tc2 tc3 tc4 tc5 tc6 amp0 amp1 amp2 amp3 amp4 ib bandgap
@@ -9,10 +9,7 @@ Cload vref 0 100p
 * every op starts a new plot, so the values that later figures need are copied here
 setplot new
 set store = $curplot
-* the VREF1 target is the zero-TC VREF1 of the tt schematic without mismatch, as this bench printed it at tt
-* (1.23533 V from code 62 under the first-cut target of 1.2302 V, then 1.23528 V from code 65); the tap
-* target is 1.000 V
-set target = 1.2353
+* the tap target
 set level = 1.0
 
 * A CORE THAT CANNOT BE TRIMMED FAILS THE RUN
@@ -23,176 +20,159 @@ set level = 1.0
 * vref_high rows; signoff's fault check counts a failed row, where a voided run would only be an error.
 set broken = 0
 
-* TC CODE
-* A 7-step search at 27 C and 1.8 V: VREF1 rises with the code, so a bit stays set while VREF1 is at or
-* below the target; the code above is then taken if VREF1 there lies nearer the target. Each code is set
-* twice, on its source for a quick solve from the last solution and as a parameter, which a reset applies
-* together with the initial guess for that code.
+* TC CODE BY THE SLOPE SEARCH
+* VREF at codes 0 and 127 at 1.8 V and five temperatures from -40 to 125 C. Each temperature gets one reset
+* with the guess of mid code; codes 0 and 127 are then solved from that solution with only their sources
+* changed, and a solve outside the working state gets a reset with its own code's guess and the nudges. A
+* line is fitted to each code's readings, the step is the difference of the slopes over 127 (Eq. 5), and the
+* code is minus the slope at code 0 over the step, rounded and clamped to 0..127 (Eq. 6). A step below
+* 0.5 uV/K, or of the wrong sign, fails the run, as gwaith_cells/trim.py refuses it.
+compose slope_grid values -40 1.25 42.5 83.75 125
+let low_code = vector(5)
+let high_code = vector(5)
 alterparam vdd = 1.8
-alterparam at_temp = 27
-alterparam at_code = 64
-reset
-option temp = 27
-set code = 0
-set below = 0
-foreach bit 6 5 4 3 2 1 0
+set index = 0
+foreach temperature -40 1.25 42.5 83.75 125
   if $broken = 0
-    let trial = $code + 2 ^ $bit
-    set trial = "$&trial"
-    alter vtc$bit dc = 1.8
-    alterparam bit_tc$bit = 1
-    alterparam at_code = $trial
-    op
-    if v(vref1) < 1.05 | v(vref1) > 1.4
-      reset
-      foreach nudge 0 0.1 -0.1 0.2 -0.2
-        let point = 27 + $nudge
-        set point = "$&point"
-        option temp = $point
-        op
-        if v(vref1) > 1.05 & v(vref1) < 1.4
-          break
-        end
-        echo trim bench: VREF1 = $&v(vref1) V at TC code $trial and $point C
-      end
-      option temp = 27
+    alterparam at_temp = $temperature
+    alterparam at_code = 64
+    foreach bit 0 1 2 3 4 5
+      alter vtc$bit dc = 0
+      alterparam bit_tc$bit = 0
     end
-    if v(vref1) < 1.05 | v(vref1) > 1.4
-      set broken = 1
-    else
-      if v(vref1) <= $target
-        set code = $trial
-        let reading = v(vref1)
-        set below = "$&reading"
+    alter vtc6 dc = 1.8
+    alterparam bit_tc6 = 1
+    reset
+    foreach nudge 0 0.1 -0.1 0.2 -0.2
+      let point = $temperature + $nudge
+      set point = "$&point"
+      option temp = $point
+      op
+      if v(vref1) > 1.05 & v(vref1) < 1.4
+        break
+      end
+      echo trim bench: VREF1 = $&v(vref1) V at TC code 64 and $point C
+    end
+    foreach code 0 127
+      set bit_value = 0
+      if $code > 0
+        set bit_value = 1
+      end
+      foreach bit 0 1 2 3 4 5 6
+        alter vtc$bit dc = $bit_value * 1.8
+      end
+      option temp = $temperature
+      op
+      if v(vref1) < 1.05 | v(vref1) > 1.4
+        alterparam at_code = $code
+        foreach bit 0 1 2 3 4 5 6
+          alterparam bit_tc$bit = $bit_value
+        end
+        reset
+        foreach nudge 0 0.1 -0.1 0.2 -0.2
+          let point = $temperature + $nudge
+          set point = "$&point"
+          option temp = $point
+          op
+          if v(vref1) > 1.05 & v(vref1) < 1.4
+            break
+          end
+          echo trim bench: VREF1 = $&v(vref1) V at TC code $code and $point C
+        end
+      end
+      if v(vref1) < 1.05 | v(vref1) > 1.4
+        set broken = 1
       else
-        alter vtc$bit dc = 0
-        alterparam bit_tc$bit = 0
-      end
-    end
-  end
-end
-set tc_code = $code
-if $broken = 0
-  if $code < 127
-    let next = $code + 1
-    set trial = "$&next"
-    foreach bit 0 1 2 3 4 5 6
-      let value = floor($trial / 2 ^ $bit) - 2 * floor($trial / 2 ^ ($bit + 1))
-      alter vtc$bit dc = $&value * 1.8
-      alterparam bit_tc$bit = $&value
-    end
-    alterparam at_code = $trial
-    op
-    if v(vref1) < 1.05 | v(vref1) > 1.4
-      reset
-      foreach nudge 0 0.1 -0.1 0.2 -0.2
-        let point = 27 + $nudge
-        set point = "$&point"
-        option temp = $point
-        op
-        if v(vref1) > 1.05 & v(vref1) < 1.4
-          break
+        let reading = v(vref)
+        set reading = "$&reading"
+        setplot $store
+        if $code = 0
+          let low_code[$index] = $reading
+        else
+          let high_code[$index] = $reading
         end
-        echo trim bench: VREF1 = $&v(vref1) V at TC code $trial and $point C
-      end
-      option temp = 27
-    end
-    if v(vref1) < 1.05 | v(vref1) > 1.4
-      set broken = 1
-    else
-      if abs(v(vref1) - $target) < abs($below - $target)
-        set tc_code = $trial
       end
     end
+    let next = $index + 1
+    set index = "$&next"
   end
-  foreach bit 0 1 2 3 4 5 6
-    let value = floor($tc_code / 2 ^ $bit) - 2 * floor($tc_code / 2 ^ ($bit + 1))
-    alter vtc$bit dc = $&value * 1.8
-    alterparam bit_tc$bit = $&value
-  end
-  alterparam at_code = $tc_code
 end
+setplot $store
+set tc_code = 64
+if $broken = 0
+  let centred = slope_grid - mean(slope_grid)
+  let slope_low = mean(centred * (low_code - mean(low_code))) / mean(centred * centred)
+  let slope_high = mean(centred * (high_code - mean(high_code))) / mean(centred * centred)
+  let step = (slope_high - slope_low) / 127
+  if step < 0.5e-6
+    echo trim bench: the slope step is $&step V/K per code, so no code can be predicted
+    set broken = 1
+  else
+    let zero_code = -slope_low / step
+    let code = floor(zero_code + 0.5)
+    if code < 0
+      let code = 0
+    end
+    if code > 127
+      let code = 127
+    end
+    set tc_code = "$&code"
+  end
+end
+foreach bit 0 1 2 3 4 5 6
+  let value = floor($tc_code / 2 ^ $bit) - 2 * floor($tc_code / 2 ^ ($bit + 1))
+  alter vtc$bit dc = $&value * 1.8
+  alterparam bit_tc$bit = $&value
+end
+alterparam at_code = $tc_code
 
 * AMPLITUDE CODE
-* a 5-step search of the tap at or below 1.000 V, then the tap above if it lies nearer
-set amp = 0
+* the tap nearest 1.000 V at 27 C and 1.8 V, read from the 32 taps of one solve; the tree carries no current
+set amp_code = 16
 set low_tap = 0
-foreach bit 4 3 2 1 0
-  if $broken = 0
-    let trial = $amp + 2 ^ $bit
-    set trial = "$&trial"
-    alter vamp$bit dc = 1.8
-    alterparam bit_amp$bit = 1
+set high_tap = 2
+if $broken = 0
+  alterparam at_temp = 27
+  reset
+  foreach nudge 0 0.1 -0.1 0.2 -0.2
+    let point = 27 + $nudge
+    set point = "$&point"
+    option temp = $point
     op
-    if v(vref1) < 1.05 | v(vref1) > 1.4
-      reset
-      foreach nudge 0 0.1 -0.1 0.2 -0.2
-        let point = 27 + $nudge
-        set point = "$&point"
-        option temp = $point
-        op
-        if v(vref1) > 1.05 & v(vref1) < 1.4
-          break
-        end
-        echo trim bench: VREF1 = $&v(vref1) V at tap $trial and $point C
-      end
-      option temp = 27
+    if v(vref1) > 1.05 & v(vref1) < 1.4
+      break
     end
-    if v(vref1) < 1.05 | v(vref1) > 1.4
-      set broken = 1
-    else
-      if v(vref) <= $level
-        set amp = $trial
-        let reading = v(vref)
-        set low_tap = "$&reading"
+    echo trim bench: VREF1 = $&v(vref1) V at TC code $tc_code and $point C
+  end
+  if v(vref1) < 1.05 | v(vref1) > 1.4
+    set broken = 1
+  else
+    let taps = vector(32)
+    foreach tap 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+      let taps[$tap] = v(x_bg.t$tap)
+    end
+    let error = abs(taps - $level)
+    let least = vecmin(error)
+    foreach tap 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
+      if error[$tap] = least
+        set amp_code = $tap
+      end
+      if taps[$tap] <= $level
+        if $low_tap = 0
+          let reading = taps[$tap]
+          set low_tap = "$&reading"
+        end
       else
-        alter vamp$bit dc = 0
-        alterparam bit_amp$bit = 0
+        let reading = taps[$tap]
+        set high_tap = "$&reading"
       end
     end
   end
 end
-set amp_code = $amp
-set high_tap = $low_tap
-if $broken = 0
-  if $amp < 31
-    let next = $amp + 1
-    set trial = "$&next"
-    foreach bit 0 1 2 3 4
-      let value = floor($trial / 2 ^ $bit) - 2 * floor($trial / 2 ^ ($bit + 1))
-      alter vamp$bit dc = $&value * 1.8
-      alterparam bit_amp$bit = $&value
-    end
-    op
-    if v(vref1) < 1.05 | v(vref1) > 1.4
-      reset
-      foreach nudge 0 0.1 -0.1 0.2 -0.2
-        let point = 27 + $nudge
-        set point = "$&point"
-        option temp = $point
-        op
-        if v(vref1) > 1.05 & v(vref1) < 1.4
-          break
-        end
-        echo trim bench: VREF1 = $&v(vref1) V at tap $trial and $point C
-      end
-      option temp = 27
-    end
-    if v(vref1) < 1.05 | v(vref1) > 1.4
-      set broken = 1
-    else
-      let reading = v(vref)
-      set high_tap = "$&reading"
-      if abs(v(vref) - $level) < abs($low_tap - $level)
-        set amp_code = $trial
-      end
-    end
-  end
-  foreach bit 0 1 2 3 4
-    let value = floor($amp_code / 2 ^ $bit) - 2 * floor($amp_code / 2 ^ ($bit + 1))
-    alter vamp$bit dc = $&value * 1.8
-    alterparam bit_amp$bit = $&value
-  end
+foreach bit 0 1 2 3 4
+  let value = floor($amp_code / 2 ^ $bit) - 2 * floor($amp_code / 2 ^ ($bit + 1))
+  alter vamp$bit dc = $&value * 1.8
+  alterparam bit_amp$bit = $&value
 end
 
 * TRIMMED OPERATING POINT
@@ -359,6 +339,9 @@ else
   * 27 C lower than the trimmed one by the span from -40 to 125 C times 300.15 K / 165 K
   let vref1_zero_tc_v = $room_vref1 - 1e-6 * $span_21 * 300.15 / 165
   print tc_ppm vref_min_v vref_max_v tc_code amp_code vref1_zero_tc_v
+  let slope_code0_uvk = 1e6 * slope_low
+  let slope_code127_uvk = 1e6 * slope_high
+  print slope_code0_uvk slope_code127_uvk
   let window_residue_pct = 100 * ($room - vecmin(sweep[21, 41])) / $room
   let window_half_step_pct = 50 * abs($high_tap - $low_tap) / $room
   let window_line_pct = 100 * vecmax(abs(sweep[42, 62] - sweep[0, 20])) / $room

@@ -180,7 +180,7 @@ The schematic gives 15770 Ω at tt, so the extracted wiring adds 7 Ω. At ff the
 Bandgap resistors
 ~~~~~~~~~~~~~~~~~
 
-The bandgap's DC solutions converged badly on long chains of segments, because every link adds an inner node. R3, Ra, Rb, R4 and each group of the TC stack are therefore one segment whose length gives the value. The unit is R_unit of ``doc/sizing.rst`` (747.0 Ω, drawn as 5.73 x 1.92 µm), and n units are one 5.73 µm segment whose length gives n x R_unit by the card's body and end terms (``analysis.segment_length``), rounded to the nearest 0.005 µm. The values below are ``analysis.segment_resistance`` at tt for each segment. The areas are CELL.area_um2 of ``signoff run signoff/primitives.toml --only drc,lvs,pex`` at 6ccfe77, in which the six cells passed DRC (the kit's KLayout deck and Magic), LVS and PEX.
+The bandgap's DC solutions converged badly on long chains of segments, because every link adds an inner node. R3, Ra, Rb, R4 and each group of the TC stack are therefore one segment whose length gives the value: n units are one 5.73 µm segment whose length gives n x R_unit by the card's body and head terms (``analysis.segment_length``), rounded to the nearest 0.005 µm. The first core's unit was 747.0 Ω of an older form of the card in ``analysis.py``; the card of ``libs.tech/combined`` that the benches load gives 709 Ω for its 1.92 µm, and every one of its segments 1 % (5.73 µm wide) to 29 % (0.35 µm wide, R_F) above the old form, because the old form had neither the width loss of 0.056 µm nor the narrowing below 0.69 µm. ``analysis.py`` now follows the installed card, and ``tests/test_analysis.py`` holds it within 0.05 % of ngspice on five segments (``tests/cases/res_card.sp``). The core at 4 µA a leg keeps the unit counts at 373.5 Ω a unit (5.73 x 0.97 µm). The values below are ``analysis.segment_resistance`` at tt for each segment, which is the card's value at low voltage. The areas are CELL.area_um2 of ``signoff run signoff/primitives.toml``: for the first core's sets at 6ccfe77, in which the six cells passed DRC (the kit's KLayout deck and Magic), LVS and PEX, and for the new sets in the run of this step's working tree, in which they passed the same checks.
 
 .. list-table::
    :header-rows: 1
@@ -194,39 +194,75 @@ The bandgap's DC solutions converged badly on long chains of segments, because e
    * - res_w573_r3
      - 5.73
      - 76.825
-     - 26.89
+     - 27.11
      - R3, 36 units
      - 1803.0
    * - res_w573_rab
      - 5.73
      - 307.965, 307.965
-     - 107.57 each
+     - 108.59 each
      - Ra and Rb, 144 units each
      - 8685.3
    * - res_w573_r4
      - 5.73
      - 158.15
-     - 55.28
+     - 55.78
      - R4, 74 units
      - 3531.9
    * - res_w573_rtemp
      - 5.73
      - 136.75, 68.265, 34.02, 16.9, 8.34, 4.06, 1.92
-     - 47.81, 23.90, 11.95, 5.976, 2.988, 1.494, 0.747
+     - 48.23, 24.09, 12.02, 5.989, 2.972, 1.463, 0.709
      - one TC stack, 64 to 1 units, the largest at A0 (emitter end)
      - 8487.0
    * - res_w069_ends
      - 0.69
      - 36.205, 168.775
-     - 105.35, 489.61
+     - 114.21, 532.41
      - top and bottom ends of the tap string
      - 1295.6
    * - res_w035_rf
      - 0.35
      - 874.9 (two segments in series)
-     - 5000.0 each, 10.00 MΩ in all
-     - R_F
+     - 6453 each, 12.91 MΩ in all
+     - R_F of the first core, 10 MΩ by the old form
      - 5268.6
+   * - res_w573_r3_4u
+     - 5.73
+     - 38.055
+     - 13.45
+     - R3, 36 units of 373.5 Ω
+     - 978.7
+   * - res_w573_rab_4u
+     - 5.73
+     - 152.495, 152.495
+     - 53.78 each
+     - Ra and Rb, 144 units each
+     - 4411.5
+   * - res_w573_r4_4u
+     - 5.73
+     - 93.155
+     - 32.87
+     - R4, 88 units
+     - 2150.1
+   * - res_w573_rtemp_4u
+     - 5.73
+     - 67.725, 33.815, 16.865, 8.385, 4.145, 2.03, 0.97
+     - 23.90, 11.95, 5.977, 2.988, 1.493, 0.748, 0.374
+     - one TC stack, 64 to 1 units, the largest at A0
+     - 4439.3
+   * - res_w069_ends_4u
+     - 0.69
+     - 31.145, 137.74
+     - 98.25, 434.51
+     - top and bottom ends of the tap string for 2.25 µA
+     - 1068.1
+   * - res_w035_rf40
+     - 0.35
+     - 677.91 (eight segments in series)
+     - 5000.0 each, 40.00 MΩ in all
+     - R_F
+     - 7588.7
 
 Shielded route
 --------------
@@ -630,11 +666,23 @@ The drawn size is the bounding box of the GDS, read with KLayout from ``build/ce
      - 12.12 x 11.04
      - 133.8
      - tap tree and R_F bypass
+   * - tg_lvt_n100_p400
+     - 25 / 0.15 x 4
+     - 25 / 0.35 x 16
+     - 21.80 x 33.04
+     - 720.27
+     - largest bit of the TC stack of the core at 4 µA a leg
+   * - tg_lvt_n100_p480
+     - 25 / 0.15 x 4
+     - 30 / 0.35 x 16
+     - 21.80 x 38.04
+     - 829.27
+     - smallest bit of that stack
 
 Gate bench
 ~~~~~~~~~~
 
-``benches/tgate.sp`` holds each gate on with G at the supply and GB at ground, 1 mV across it, its p-well on the lower terminal and its n-well on the upper one. It prints ``ron_ohm`` with both ends at 1.0 V and at 0.5 V, and ``leak_na``, the current into D of the largest and the smallest gate when off with 0.13 V across (the drop of the 64-unit segment at 125 °C). The stack part puts seven gates in series on the emitter of one PNP unit fed with I_PTAT = 2 µA x T / 300.15 K, as at code 0 where every segment is bypassed: six tg_lvt_n50_p200 for bits 6 to 1 and tg_lvt_n50_p240 for bit 0 at the top. It sets the temperature to -40, 27 and 125 °C and the supply and the gate level to 1.62 and 1.98 V, and prints:
+``benches/tgate.sp`` holds each gate on with G at the supply and GB at ground, 1 mV across it, its p-well on the lower terminal and its n-well on the upper one. It prints ``ron_ohm`` with both ends at 1.0 V and at 0.5 V, and ``leak_na``, the current into D of the largest and the smallest gate when off with 0.13 V across (the drop of the 64-unit segment at 125 °C). The stack part puts seven gates in series on the emitter of Q2, as at code 0 where every segment is bypassed. Stack n is the first core's: one PNP unit fed with I_PTAT = 2 µA x T / 300.15 K, six tg_lvt_n50_p200 for bits 6 to 1 and tg_lvt_n50_p240 for bit 0 at the top. Stack w is the core's at 4 µA a leg: the centre units of nine arrays fed with 4 µA x T / 300.15 K, six tg_lvt_n100_p400 and tg_lvt_n100_p480. It sets the temperature to -40, 27 and 125 °C and the supply and the gate level to 1.62 and 1.98 V, and prints for each stack (suffix ``_n`` or ``_w``):
 
 - ``stack_temp_mv``, the span over the three temperatures of the drop across the stack less its 27 °C value scaled by absolute temperature, which is the part that the trim at 27 °C cannot remove (the larger of the two supplies);
 - ``stack_supply_mv``, the largest change of the drop from 1.62 to 1.98 V at any of the three temperatures.
@@ -689,18 +737,28 @@ No row reads the bench, so it runs with ``signoff sim signoff/primitives.toml tg
      - 0.0005
      - 0.018
      -
-   * - stack_temp_mv
+   * - stack_temp_mv_n
      - 0.125
      - 0.110
      - 0.106
      - 0.2
-   * - stack_supply_mv
+   * - stack_supply_mv_n
      - 0.299
      - 0.166
      - 0.105
      - 0.4
+   * - stack_temp_mv_w
+     - 0.120
+     - 0.124
+     - 0.120
+     - 0.2
+   * - stack_supply_mv_w
+     - 0.244
+     - 0.135
+     - 0.093
+     - 0.4
 
-The figures are from ``signoff sim signoff/primitives.toml tgate --corner ss,tt,ff`` on the cells as drawn now, with 25 µm fingers (two nfet fingers and eight pfet fingers of 25 or 30 µm for the large gates, two and two for the small one); the first drawing, with 5 µm fingers, gave 0.187 and 0.334 mV for the stack at ss. The stack meets both budgets of finding R4 at every corner, with the least margin at ss (38 % over temperature, 25 % over supply). The small gate is 8 % above the 2 kΩ that the sizing sheet takes for the tap tree at ss, -40 °C and 1.0 V, where only its pfet conducts.
+The figures are from ``signoff sim signoff/primitives.toml tgate --corner ss,tt,ff`` on the cells as drawn now, with 25 µm fingers (two nfet fingers and eight pfet fingers of 25 or 30 µm for the large gates, two and two for the small one); the first drawing, with 5 µm fingers, gave 0.187 and 0.334 mV for the stack at ss. The stack meets both budgets of finding R4 at every corner, with the least margin at ss (38 % over temperature, 25 % over supply). The gates of twice the width carry twice the current with the same drop, so stack w keeps the budgets with 38 % over temperature (tt) and 39 % over supply (ss) to spare; the last two rows are from the same command after the wide gates were added. The small gate is 8 % above the 2 kΩ that the sizing sheet takes for the tap tree at ss, -40 °C and 1.0 V, where only its pfet conducts.
 
 Hand check at ss. The bench prints the drop across the stack at 1.62 V as 0.62292, 0.65939 and 0.86025 mV at -40, 27 and 125 °C. Scaled from 27 °C by absolute temperature the PTAT drops would be 0.65939 x 233.15 / 300.15 = 0.51219 mV and 0.65939 x 398.15 / 300.15 = 0.87468 mV, so the residues are +0.11073 and -0.01443 mV and their span with the zero at 27 °C is 0.12516 mV, which is the bench's figure. The drop at 27 °C is 329.7 Ω for seven gates at 2 µA, 47.1 Ω a gate, between the single gate's 39.3 Ω at 0.5 V and 62.3 Ω at 1.0 V for the emitter's 0.70 V. The first probe of the plan gave 29 to 35 µV a gate over temperature and 52 to 61 µV over supply for one such gate without wiring, 0.20 to 0.25 mV and 0.36 to 0.43 mV for seven, 1.6 to 2 and 1.2 to 1.4 times the bench's 0.125 and 0.299 mV with the wider fingers.
 
@@ -1011,7 +1069,7 @@ A first output device of 8 x 1 / 1 µm left the gain at 55 dB at fs and 125 °C,
 Bench
 ~~~~~
 
-``benches/a1.sp`` places B at the sense nodes' level from one PNP unit of pnp_e340 on I_PTAT = 2 µA x T / 300.15 K, which is V(A) at code 0, or at that level plus I_PTAT times 127 units of 747 Ω, which is V(A) at code 127. B is driven through 43 kΩ and A through 55 kΩ, the sense nodes' resistances at mid code. The output sits at VREF1 = 1.224 V into 185 kΩ and 2 pF, the core and string that A1 drives, through a unity feedback loop with a DC level shift of 1.224 V less the common mode; the loop is closed at DC through 1 GH and opened for ac through 1 F. The bench prints ``offset_mv`` at the code 0 level and, at both levels, the DC gain, the unity-gain frequency and the phase margin, the gain from the AC source before the 55 kΩ to OUT.
+``benches/a1.sp`` places B at the sense nodes' level from one PNP unit of pnp_e340 on a ninth of I_PTAT = 4 µA x T / 300.15 K, the current of each of Q2's nine units, which is V(A) at code 0, or at that level plus I_PTAT times 127 units of 373.5 Ω, which is V(A) at code 127. B is driven through 22 kΩ and A through 28 kΩ, the sense nodes' resistances at mid code. The output sits at VREF1 = 1.224 V into 120 kΩ and 2 pF, the core and string that A1 drives (about 10 µA), through a unity feedback loop with a DC level shift of 1.224 V less the common mode; the loop is closed at DC through 1 GH and opened for ac through 1 F. The bench prints ``offset_mv`` at the code 0 level and, at both levels, the DC gain, the unity-gain frequency and the phase margin, the gain from the AC source before the 28 kΩ to OUT. These levels follow the core at 4 µA a leg; the first core's were one unit on 2 µA, 127 units of 747 Ω, 43 and 55 kΩ and 185 kΩ, and the figures below marked with the first core were measured with them. the core and string that A1 drives, through a unity feedback loop with a DC level shift of 1.224 V less the common mode; the loop is closed at DC through 1 GH and opened for ac through 1 F. The bench prints ``offset_mv`` at the code 0 level and, at both levels, the DC gain, the unity-gain frequency and the phase margin, the gain from the AC source before the 55 kΩ to OUT.
 
 The rows of A1 in ``signoff/bandgap.toml`` run on the schematic at the five corners:
 
@@ -1072,7 +1130,7 @@ The sizing sheet takes A1's flicker noise from ``benches/flicker.sp``, which run
 Bandgap on the schematic
 ------------------------
 
-The bandgap's schematics under ``bandgap/`` are written by ``bandgap/draft.py`` (each says so in a text line): ``tcbit`` and ``tcbit_top`` (one bit of a TC stack, its inverter and transmission gate), ``stack`` (res_w573_rtemp with seven bits), ``mux2`` to ``mux32`` and ``tree`` (the five-level tap tree and its five inverters) and ``bandgap``. Every instance is a library cell signed off in ``signoff/primitives.toml`` or one of these blocks, and every pin carries a net label, so the connections are the label names. ``tests/test_draft.py`` runs a copy of the script and fails when a committed ``.sch`` or ``.sym`` differs from its output. ``make schematics`` netlists ``bandgap.sch`` into ``build/bandgap/bandgap.spice`` with the library cells it calls. A1 is ``bandgap/a1.sch`` as before.
+The bandgap's schematics under ``bandgap/`` are written by ``bandgap/draft.py`` (each says so in a text line): ``tcbit`` and ``tcbit_top`` (one bit of a TC stack, its inverter and transmission gate), ``stack`` (res_w573_rtemp_4u with seven bits), ``mux2`` to ``mux32`` and ``tree`` (the five-level tap tree and its five inverters) and ``bandgap``. Every instance is a library cell signed off in ``signoff/primitives.toml`` or one of these blocks, and every pin carries a net label, so the connections are the label names. ``tests/test_draft.py`` runs a copy of the script and fails when a committed ``.sch`` or ``.sym`` differs from its output. ``make schematics`` netlists ``bandgap.sch`` into ``build/bandgap/bandgap.spice`` with the library cells it calls. A1 is ``bandgap/a1.sch`` as before.
 
 .. list-table::
    :header-rows: 1
@@ -1080,32 +1138,32 @@ The bandgap's schematics under ``bandgap/`` are written by ``bandgap/draft.py`` 
    * - instance
      - cell
      - role
-   * - Q
+   * - Q1 to Q9
      - pnp_e340
-     - Q1, eight units on EA, and Q2, the centre unit, on EB
+     - nine arrays placed 3 x 3: Q1, the 72 outer units, on EA, and Q2, the nine centre units, on EB
    * - R3
-     - res_w573_r3
+     - res_w573_r3_4u
      - 36 units from SA to EA
    * - STACKA, STACKB
      - stack
      - R_TEMP of each leg, from the sense node (A, B) down to SA and to EB
    * - RAB
-     - res_w573_rab
+     - res_w573_rab_4u
      - Ra and Rb, 144 units each, from X to A and to B
    * - R4
-     - res_w573_r4
-     - 74 units from VREF1 to X
+     - res_w573_r4_4u
+     - 88 units from VREF1 to X
    * - A1
      - a1
      - INP on B, INM on A, OUT on VREF1; its bias IB from the bench
    * - ENDS, STRING
-     - res_w069_ends, res_w285_l074_s31
+     - res_w069_ends_4u, res_w285_l074_s31
      - the tap string from VREF1 to VSS, taps T0 to T31
    * - TREE
      - tree
      - TRIM_AMP picks one tap onto TAP; its pfets' n-wells on VREF1
    * - RF, BYPASS
-     - res_w035_rf, tg_lvt_n2_p6
+     - res_w035_rf40, tg_lvt_n2_p6
      - R_F from TAP to VREF, and its bypass gate, held open until the start-up controller exists
 
 A TC bit high puts its group into the leg (its gate off), so VREF1 rises with the code; the inverter of each bit drives the nfet gate from the complement. The two stacks take the same code. Curvature compensation, DIS and start-up follow in later issues.
@@ -1120,13 +1178,13 @@ The DC solutions are hard: from a poor guess a solve lands in the zero state, wi
 Benches
 ~~~~~~~
 
-``benches/trim.sp`` is the procedure of the architecture with readings at 27 °C and 1.8 V only (case S4):
+``benches/trim.sp`` is the trim procedure of the architecture:
 
-- a 7-step search of the TC code: a bit stays set while VREF1 is at or below the target of 1.2353 V, and the code above is then taken if it lies nearer; the target is the zero-TC VREF1 of the tt schematic without mismatch, as this bench printed it (1.23533 V from code 62 under the first-cut target of 1.2302 V, then 1.23528 V from code 65);
-- a 5-step search of the tap at or below 1.000 V, then the tap above if it lies nearer;
+- the slope search of Eqs. 5 and 6 for the TC code: VREF at codes 0 and 127 at 1.8 V and at -40, 1.25, 42.5, 83.75 and 125 °C, both codes at each temperature from one reset with the guess of mid code and their sources changed, a line fitted to each, and the code of zero slope, rounded and clamped to 0..127; a step below 0.5 µV/K or of the wrong sign fails the run (Core at 4 µA a leg, Trim). The first core's bench searched the code at 27 °C alone, towards the zero-TC VREF1 of the tt schematic (1.2353 V from code 65), with a 7-step search;
+- the tap nearest 1.000 V at 27 °C and 1.8 V, read from the 32 taps of one solve (the first core's bench took a 5-step search of the tap);
 - one nested sweep of VREF from -40 to 125 °C in 21 steps at 1.62, 1.8 and 1.98 V, upwards, after a single reset with the guess for -40 °C and 1.62 V; where a supply's points leave the working state they are solved one by one, upwards, and only a point that still lands outside gets the reset and the nudges. Over the 40 samples at tt the nested sweep gives the same codes and TC within 0.05 ppm/°C as the first form, a reset and a sweep for each supply, needs no fallback where the first form needed 11, and takes 829 CPU-seconds against 1238. An earlier version of these notes put a reset at 7 to 10 s, which a timing does not bear out. In tt_sample_1's trim deck from the signoff run of commit 87075a0, timed three times on one core with ngspice 45 and the run's ``.spiceinit`` (a shell script between the commands wrote the clock), a reset took 0.49 to 0.56 s, an operating point or a code change with its solve 0.11 to 0.12 s, and the nested sweep's 63 points 7.1 to 7.5 s. The whole deck took 14.1 to 14.4 s, so the swept points set its time. The guess matters more than the resets: with the guess of 27 °C left in place of that of -40 °C, the same sweep took 45 to 52 s, because under ``ngbehavior=hsa`` it solves each point from the guess. The trim inputs stay at 1.62 V in the sweep, far above every threshold at each supply. The characterisation runs below used the first form.
 
-It prints ``tc_ppm`` (the box TC, the worst of the three supplies), ``vref_min_v`` and ``vref_max_v`` over all 63 points, ``tc_code``, ``amp_code`` and ``vref1_zero_tc_v``. The zero-TC VREF1 is the 27 °C VREF1 less the span of VREF1 from -40 to 125 °C at 1.8 V times 300.15 K / 165 K: the code moves VREF1 by a PTAT step, so that is the VREF1 at 27 °C of the code that would give equal VREF1 at both ends. For every sample it prints the three parts of the VREF window of finding R1: ``window_residue_pct``, the least VREF of the 1.8 V sweep below the trimmed 27 °C value; ``window_half_step_pct``, half the step between the two taps beside 1.000 V; and ``window_line_pct``, the largest change from 1.62 to 1.98 V at any temperature.
+It prints ``tc_ppm`` (the box TC, the worst of the three supplies), ``vref_min_v`` and ``vref_max_v`` over all 63 points, ``tc_code``, ``amp_code``, ``vref1_zero_tc_v`` and the two slopes of the search, ``slope_code0_uvk`` and ``slope_code127_uvk`` (µV/K on VREF). The zero-TC VREF1 is the 27 °C VREF1 less the span of VREF1 from -40 to 125 °C at 1.8 V times 300.15 K / 165 K: the code moves VREF1 by a PTAT step, so that is the VREF1 at 27 °C of the code that would give equal VREF1 at both ends. For every sample it prints the three parts of the VREF window of finding R1: ``window_residue_pct``, the least VREF of the 1.8 V sweep below the trimmed 27 °C value; ``window_half_step_pct``, half the step between the two taps beside 1.000 V; and ``window_line_pct``, the largest change from 1.62 to 1.98 V at any temperature.
 
 ``benches/op.sp`` solves the bandgap with both codes at mid scale (TC 64, tap 16) at the run's temperature and supply and prints ``idd_ua``, ``vref_tap_error_mv`` (VREF less tap 16, the leakage into VREF times R_F, finding R2) and, for the hand comparison, ``vr3_mv`` (V(SA) - V(EA)) and ``dveb_mv`` (V(EB) - V(EA)).
 
@@ -1473,6 +1531,98 @@ Hand comparisons
 - β against the loop gain (design review O1), at tt, 27 °C, 1.8 V and code 64: the loop bench gives 37.31 dB at 10 Hz. By hand, A1's first stage gives 46.1 dB (Amplifier A1, hand comparisons). Its output stage drives R4 plus the two legs in parallel (Ra + R_TEMP at 64 units + R3 + the emitters' 12.9 kΩ, 195.2 kΩ; Rb + R_TEMP + 12.9 kΩ, 168.3 kΩ; together 90.4 kΩ, with R4 145.7 kΩ) beside the string's 611.5 kΩ, so 117.7 kΩ or 8.50 µS, and gives gm2 / (8.50 + 0.58) µS = 59.7 / 9.08 = 6.57, 16.4 dB. A1 thus gives 62.5 dB, and with β = 0.0548 at mid code (-25.2 dB, ``doc/sizing.rst``) the loop gain is 37.3 dB.
 - The rejection at 1 kHz against the sizing sheet's estimate (O4), at tt, 27 °C, 1.8 V: the sheet gives 65.6, 61.4 and 58.1 dB at codes 0, 63.5 and 127 for a plain Miller loop of 2.84 MHz; the ac bench's deck at that point gave 68.1, 63.9 and 62.6 dB with 6.80 pF (probe deck, above), 2.5 to 4.5 dB better.
 - The noise estimate against .noise (B1), at tt, 27 °C, 1.8 V: the sheet gives 6.15 µVrms for A1's pair at mid code and 21.2 µVrms in all; .noise gives 16.0 µVrms for the pair and 55.8 µVrms in all. The pair's share is 2.6 times the sheet's, which takes the flicker coefficient from one device of npair_w10l5_f60 at 100 Hz and a 1/f slope, while the spectrum falls as f^-0.84 (A1 flicker coefficient); the rest of the difference is the PNPs' flicker noise that the sheet leaves out.
+
+Core at 4 µA a leg
+------------------
+
+The first core (one PNP array, 2 µA a leg, R_F of 12.9 MΩ by the card) missed the noise row at 12 of 30 points, nearly all of it the flicker noise of the kit's PNP card (Loop, supply rejection and noise on the schematic). The core now has nine pnp_e340 arrays placed 3 x 3, Q2 their nine centre units and Q1 the 72 outer units, and runs 4 µA a leg at tt and 27 °C. Every resistor of the legs keeps its unit count at half the unit's value (373.5 Ω), so the code step ΔS and β are unchanged, and R_F is 40 MΩ. The figures of the sections above are the first core's unless they say otherwise.
+
+Sizing
+~~~~~~
+
+``make sizing`` was run again first (``doc/sizing.rst``). With Q2 at 0.44 µA a unit, V_EB2 lies 30.6, 39.4 and 52.3 mV below the first core's at -40, 27 and 125 °C, 132 µV/K steeper, and R4 of 88 units puts the zero of the fitted slope back near mid code in the model (62.7, against 64 for 74 units on the first core). The tap string is sized from its segment as drawn: res_w285_l074_s31's 0.74 µm segment is 577 Ω by the card, so 0.13 % a tap takes 2.25 µA, and tap 16 gives 1.000 V at VREF1 = 1.2409 V, the zero-TC VREF1 that the trim bench printed at tt without mismatch on this core, with the taps at -2.08 % to +1.95 %. R_F of 40 MΩ is eight segments of 0.35 x 677.91 µm, 5,423 µm: the card gives 7.37 kΩ per µm at this width, 29 % above the sheet resistance alone, because of its width loss and its narrowing below 0.69 µm, so the plan's 7,000 µm would give 51.6 MΩ. The pole with 100 pF is 39.7 Hz.
+
+The TC switches carry twice the current, so they are drawn twice as wide (tg_lvt_n100_p400 for bits 6 to 1 and tg_lvt_n100_p480 for bit 0); the gate bench keeps both stack budgets with them (Transmission gate, Gate bench). A1 drives 10.3 µA into the core and the string, against 6.3 µA, and its one output device then sat at a source-gate voltage 105 mV above the first stage's diode side, which set a systematic offset of -0.52 mV that moved by 34 µV from 1.62 to 1.98 V and reached VREF1 19.6 times larger. A second ppair_lvt_w4l4_f4 in parallel (DRIVE2 in ``bandgap/a1.sch``) brings the current density back: in the op bench's deck at tt, 27 °C and code 64 the offset is -0.13 mV and VREF1 moves by 0.10 mV from 1.62 to 1.98 V against 0.50 mV, and the trim bench's line share falls from 0.071 % to 0.024 % at tt without mismatch.
+
+The benches follow the new core: the guess of ``benches/bandgap_drive.inc`` (V_EB2 of 0.6585 V less 1.92 mV/K, I_PTAT of 4 µA, 373.5 Ω a unit, the stack nodes, A1's output gate at the supply less 0.614 V, the 32 taps at 1.3 mV a tap about 1.000 V and R_F's seven inner nodes), and A1's bench levels (Amplifier A1, Bench). An operating point at tt and 1.62 V from that guess gives VREF1 = 1.1058 V at code 0 and 125 °C and 1.3543 V at code 127 and 125 °C, so the working band of 1.05 to 1.4 V stays.
+
+Trim
+~~~~
+
+With the search at 27 °C alone and a target taken again for this core (1.241 V), the trim bench gave tc 18.6 to 34.6 ppm/°C over the 40 samples at tt and vref_low 0.99492 V at sample 15, below the 0.995 V that the first core met by 0.01 mV. Sample 15's zero-TC VREF1 lies 4.7 mV above the target, so the search at 27 °C took a code about five steps off, and its residue below the 27 °C value is 0.55 %. This is the fault of the one-temperature trim that finding T1 names, so the slope search of the next step (Eqs. 5 and 6) is taken now to keep the row: the bench reads VREF at codes 0 and 127 at 1.8 V at -40, 1.25, 42.5, 83.75 and 125 °C, both codes at each temperature from one reset with the guess of mid code and their sources changed, fits a line to each, and takes the code of zero slope, rounded and clamped. The amplitude code is the tap nearest 1.000 V at 27 °C and 1.8 V, read from the 32 taps of one solve. At tt without mismatch it gives slopes of -251.42 and +231.39 µV/K on VREF at codes 0 and 127, code 66, tap 16 and a box TC of 18.9 ppm/°C; over the 40 samples tc is 17.9 to 29.1 ppm/°C (9 over 25), vref_low 0.99516 V and vref_high 1.0010 V. At -40 °C six solves in five samples landed outside the working state and were brought back by the reset with their own code's guess.
+
+Results on the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row at its points on the new core, from ``signoff run signoff/bandgap.toml`` of this step's tree (trim rows with the slope search, the others before it, which does not touch them), against the first core's figures of the run of commit 87075a0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - core at 4 µA a leg
+     - first core
+   * - tc (40 samples at tt)
+     - at most 25 ppm/°C
+     - 17.9 to 29.1, 9 over
+     - 18.3 to 30.9, 11 over
+   * - vref_low, vref_high (40 samples)
+     - 0.995 to 1.005 V
+     - 0.99516, 1.0010
+     - 0.99501, 1.0009
+   * - noise (30 points)
+     - at most 60 µVrms
+     - 20.7 to 42.7
+     - 38.0 to 92.9
+   * - psrr at 1 kHz (30 points)
+     - at least 60 dB
+     - 55.0 to 62.9, 17 below
+     - 45.7 to 53.5, 30 below
+   * - psrr at mid code
+     -
+     - 59.3 to 64.7
+     - 50.1 to 55.5
+   * - supply_current (30 points)
+     - at most 50 µA
+     - 12.36 to 22.57
+     - 9.24 to 15.82
+   * - vref_tap_error (30 points)
+     - ±0.5 mV
+     - -0.146 to -0.106
+     - -0.035 to -0.025
+   * - bit_slope_step, bit_stack_step
+     - 0.7 to 1.3
+     - 0.846 to 1.091, 0.941 to 1.003
+     - 0.834 to 1.052, 0.894 to 1.006
+   * - a1_offset (σ of 40)
+     - at most 0.12 mV
+     - 0.092
+     - 0.092
+   * - a1_gain_low, a1_gain_high
+     - at least 60 dB
+     - 62.2, 62.0
+     - 62.1, 62.1
+   * - a1_ring
+     - at most 0.1 mV
+     - 0.001
+     - 0.001
+   * - loop_margin_load, loop_margin_open
+     - at least 45°
+     - 61.6 to 67.5
+     - 54.1 to 63.2
+
+vref_tap_error is about four times the first core's with R_F three times larger: 0.146 mV through 40 MΩ is 3.6 pA into VREF at ss, 27 °C, against the 12 pA that 0.5 mV allows. The supply current is largest at ff, 125 °C and 1.98 V, where the review's probe gave 23.4 µA. The least rejection rose by 9.3 dB, about what R_F's pole gives at 1 kHz (9.8 dB from 12.9 to 40 MΩ), and the worst point moved from ff to fs at 125 °C and 1.62 V; the psrr row is the next step's.
+
+Noise
+~~~~~
+
+``.noise`` leaves out the body of every res_xhigh_po, because the card's body is a resistor whose value is an expression of its voltage, which ngspice makes noiseless; only the heads are noisy. ``analysis.body_noise`` bounds that part by hand: each resistor of the leg network through its transfer to A1's input and the noise gain 1/β, the tap's Thevenin resistance with the five tree gates, and R_F, each through the filter's pole over 10 Hz to 100 kHz. At the worst point, sf, -40 °C, it gives 5.81 µVrms: R_F 5.20, Ra 1.30, Rb 1.15, R_TEMP_A with R3 1.43, R_TEMP_B 1.24, R4 0.12 and the string and tree 0.26 µVrms (6.59 at 27 °C and 7.59 at 125 °C, where kT grows). A second simulation checks it: the noise bench's deck at sf, -40 °C, 1.98 V with every segment a plain resistor of the card's value (``benches/plain_bodies.inc``, the run's cells.spice with sky130_fd_pr__res_xhigh_po_ renamed plain_xhigh_) gives 43.203 µVrms against 42.810 µVrms, so the bodies add 5.81 µVrms in quadrature, as by hand. Added in quadrature at each point with the bound of its temperature, the worst is 43.1 µVrms at sf, -40 °C, so the noise row holds with 28 % to spare and the leg current stays at 4 µA.
+
+Hand comparisons
+~~~~~~~~~~~~~~~~
+
+The noise with nine arrays against the scaling from one array, at tt, 27 °C, 1.8 V. ``.noise`` with a summary of each device (the noise bench's deck with ``pts_per_summary`` set, a probe not kept) gives 27.30 µVrms in all: 19.94 µVrms from Q2's nine units, 14.33 from Q1's 72, 11.77 from A1's input pair, 1.95 from A1's other devices and 0.13 from the resistors' heads. The first core gave 53.4 µVrms from the PNPs and 16.0 from A1's pair. With AF = 1.30, nine times the units at the same current scales the PNPs' flicker power by 9^-0.3 = 0.517, twice the current by 2^-0.7 = 0.616, and β is unchanged, so the PNPs' share falls to 0.564 of the first core's. R_F's pole moves from 122 to 39.7 Hz (12.9 to 40 MΩ), which scales flicker noise integrated from 10 Hz by 0.750 (``analysis.flicker_in_band`` at both poles). By hand the PNPs give 53.4 x 0.564 x 0.750 = 22.6 µVrms against 24.55 from .noise, 8 % below, and A1's pair 16.0 x 0.750 = 12.0 against 11.77.
 
 Curvature compensation, enable and start-up
 -------------------------------------------

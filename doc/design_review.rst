@@ -2,7 +2,7 @@ Design review
 =============
 
 This is the project's table for the design review of the plan, with one row for every finding. Rows S1 to S4 hold the cases of a second reading of the plan, each entered because it held for the plan as written.
-The severity of rows L, B and O is the one the review gives, and that of rows S1 to S4, which came without one, is the project's. The last rows hold the second round of the review, after the primitive library: its R findings with the severity it gives, and its check of A1's offset budget, whose severity is the project's.
+The severity of rows L, B and O is the one the review gives, and that of rows S1 to S4, which came without one, is the project's. Then come the second round of the review, after the primitive library: its R findings with the severity it gives, and its check of A1's offset budget, whose severity is the project's. The last rows hold the third round, after the bandgap's schematic: its T findings with the severity it gives.
 The state column names the run or test that covers a finding, or says planned.
 
 .. list-table::
@@ -122,7 +122,7 @@ The state column names the run or test that covers a finding, or says planned.
      - The rows trim each sample at 27 °C and 1.8 V, but the slope search fits codes 0 and 127 over temperature. With 27 °C readings alone the code follows VREF1's level, and 0.5 mV of A1 offset times 19.5 leaves about 27 ppm/°C.
      - One trim procedure that reads only 27 °C and 1.8 V is used in the trim bench, with A1's offset budgeted for it. The slope search stays as the trim study.
      - The tc, vref_low and vref_high rows of signoff/bandgap.toml over 40 samples, the a1_offset row, and the trim study.
-     - met on the schematic: A1's offset budget, the a1_offset row of signoff/bandgap.toml (benches/a1.sp, 40 samples at tt), gives 0.092 mV σ against 0.12 mV in signoff run signoff/bandgap.toml, with a Pelgrom estimate of 0.121 mV in doc/design_notes.rst; pending while A1 has no layout; built: benches/trim.sp trims each sample from readings at 27 °C and 1.8 V only; missed on the schematic: over 40 samples at tt, tc 18.3 to 30.9 ppm/°C (11 over 25), with vref_low met at 0.99501 V and vref_high at 1.0009 V (signoff run signoff/bandgap.toml of commit 87075a0, A1's plain Miller compensation; 18.0 to 34.4 ppm/°C and 0.99478 V with the indirect compensation of commit 5794d30), and at the other corners as in doc/design_notes.rst; the misses wait for the slope search and curvature compensation
+     - met on the schematic: A1's offset budget, the a1_offset row of signoff/bandgap.toml (benches/a1.sp, 40 samples at tt), gives 0.092 mV σ against 0.12 mV in signoff run signoff/bandgap.toml, with a Pelgrom estimate of 0.121 mV in doc/design_notes.rst; pending while A1 has no layout; the third round reversed the fix (T1): benches/trim.sp now takes the code from the slope search over temperature, and on the core at 4 µA a leg it gives tc 17.9 to 29.1 ppm/°C (9 over 25), vref_low 0.99516 V and vref_high 1.0010 V over 40 samples, where the trim at 27 °C alone gave 18.6 to 34.6 ppm/°C and vref_low 0.99492 V (doc/design_notes.rst, Core at 4 µA a leg); first core, with the trim at 27 °C alone, missed on the schematic: over 40 samples at tt, tc 18.3 to 30.9 ppm/°C (11 over 25), with vref_low met at 0.99501 V and vref_high at 1.0009 V (signoff run signoff/bandgap.toml of commit 87075a0, A1's plain Miller compensation; 18.0 to 34.4 ppm/°C and 0.99478 V with the indirect compensation of commit 5794d30), and at the other corners as in doc/design_notes.rst; the misses wait for the slope search and curvature compensation
    * - Second round, A1's offset budget of 0.12 mV σ
      - the project's: serious
      - The second round found the budget sound with a thin margin: the 3000 µm² pair gives 0.074 mV σ, and loads of about 1000 µm² at 0.2 V of overdrive add the rest.
@@ -153,3 +153,27 @@ The state column names the run or test that covers a finding, or says planned.
      - The supply share of the stack is budgeted at 0.4 mV and the temperature share is kept at 0.2 mV.
      - The stack figure that the switch bench prints, and the vref rows at 1.62 and 1.98 V.
      - passing: benches/tgate.sp (signoff sim signoff/primitives.toml tgate --corner ss,tt,ff) gives 0.299 mV over supply and 0.125 mV over temperature for the stack of seven at ss, the worst corner (0.334 and 0.187 mV with the first 5 µm fingers); measured on the schematic: the trim bench's change of VREF from 1.62 to 1.98 V is 0.015 to 0.044 % over 40 samples at each of the five corners, inside the 0.05 % that R1 allows for it; the vref rows themselves are missed (see R1)
+   * - T1, CI time cannot close with the slope search
+     - blocker
+     - The compensated core's trim bench costs 88 s a sample under ngbehavior=hsa, and two more 21-point sweeps for the slope search bring it to about 147 s, so the rows' 40 samples and the TC-switch fault's second run take about 98 minutes on two cores against 60.
+     - Codes 0 and 127 are solved at each temperature from one solution with their sources changed, on a coarser grid than the box sweep; the reset is timed on the new netlist before the benches are written, and the trim bench is held near 20 s a sample on one core, so that the bandgap's signoff run stays within 30 minutes on two cores.
+     - The design notes' CI table, measured under taskset -c 0,1 on a clean clone.
+     - built: benches/trim.sp takes the code from the slope search at five temperatures, from one reset a temperature, and reads the 32 taps from one solve (doc/design_notes.rst, Core at 4 µA a leg); measured: a reset 0.49 to 0.56 s and a swept point 0.11 s on one core on the first core's netlist (doc/design_notes.rst, Benches); planned: the bench time budget and the CI table on the new core (the next step)
+   * - T2, the revised core is not sized again
+     - serious
+     - Q2 at 0.44 µA a unit puts V_EB2 30.6, 39.4 and 52.4 mV lower at -40, 27 and 125 °C, 132 µV/K steeper, so the zero-TC code moves from 64 to about 92; at code 0 and 125 °C VREF1 falls to 1.047 V, below the benches' working floor, and V(A) to 0.466 V, below A1's bench level. Halving R4 also halves the compensation's weight.
+     - The first-cut sizing sheet is run again for the new core first; R4 of about 88 units brings zero slope back to mid code and code 0 at 125 °C back near 1.10 V; A1's bench levels and the working band follow; R5 and the divider are chosen again in the compensation step.
+     - The sizing sheet for the new core, the zero-TC code and VREF1 at codes 0 and 127 that the trim and ac benches print, and the a1 rows.
+     - passing: doc/sizing.rst (make sizing) gives R4 = 88 units and the zero of the fitted slope at code 62.7 in the model; measured on the schematic: the trim bench picks code 66 at tt without mismatch (signoff sim signoff/bandgap.toml trim --corner tt --samples 0 --schematic), and VREF1 is 1.1058 V at code 0 and 1.3543 V at code 127 at 125 °C and 1.62 V, inside the working band of 1.05 to 1.4 V; met on the schematic: a1_offset 0.092 mV, a1_gain_low 62.2 dB and a1_gain_high 62.0 dB with A1's bench at the new core's levels (signoff run signoff/bandgap.toml, doc/design_notes.rst, Core at 4 µA a leg); planned: R5 and the divider with the compensation
+   * - T3, the supply-rejection levers do not reach 60 dB as written
+     - serious
+     - Above the loop's dominant pole the loop gain at 1 kHz is β gm1 / (2π f Cc), and halving every resistor leaves β unchanged, so the doubled sense-node poles add nothing unless Cc is cut; R_F of 5,400 µm is 30.9 MΩ, so the worst point comes to 55.4 dB as drawn or 57.6 dB at 7,000 µm.
+     - R_F is drawn at 40 MΩ, Cc is about halved with the output device sized for the new core's 13 µA, and the margins at -40 °C are shown again by the loop rows and a1_ring. The row stays at codes 0, 64 and 127.
+     - The psrr row at all 30 points and three codes, both loop rows and a1_ring.
+     - built: R_F of 40 MΩ by the card, eight segments of 0.35 x 677.91 µm (res_w035_rf40; the card gives 7.37 kΩ per µm at this width, so 7,000 µm would be 51.6 MΩ); missed on the schematic: the psrr row gives 55.0 to 62.9 dB, 17 of 30 points below 60 dB (signoff run signoff/bandgap.toml, doc/design_notes.rst, Core at 4 µA a leg); met: both loop rows (61.6 to 67.5°) and a1_ring (0.001 mV); planned: Cc and the output stage (the next step)
+   * - T4, the amplitude taps do not cover the slope-trimmed VREF1
+     - moderate
+     - T0 and T31 span -1.15 % to +2.17 % about tap 16, so tap 0 reaches 1.000 V only while VREF1 stays below 1.2480 V, and an fs sample that needs five taps below nominal ends at tap 0 with VREF near 1.0057 V.
+     - The string's ends are sized from the segment as drawn so that tap 16 gives 1.000 V at the zero-TC VREF1 with a step near 0.13 % and the taps spanning ±2 %.
+     - The amp_code that the trim bench prints, near 16 at tt without mismatch, and the vref rows over 40 samples.
+     - passing: res_w069_ends_4u puts tap 16 at 1.000 V for VREF1 = 1.2409 V with the segment at its card value of 577 Ω, 0.13 % a tap and the taps at -2.08 % to +1.95 % (doc/sizing.rst); measured on the schematic: amp_code 16 at tt without mismatch and 9 to 22 over the 40 samples with the slope search; met: vref_low 0.99516 V and vref_high 1.0010 V over 40 samples with the slope search (doc/design_notes.rst, Core at 4 µA a leg)

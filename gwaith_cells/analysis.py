@@ -16,6 +16,7 @@ ROOM = 27.0
 RANGE = (-40.0, 125.0)
 TEMPERATURES = np.arange(RANGE[0], RANGE[1] + 0.1, 5.0)
 RATIO = 8                          # emitter units of Q1 against Q2
+Q2_UNITS = 9                       # the centre unit of each of the nine arrays
 FULL_CODE = trim.FULL_CODE
 MID_CODE = FULL_CODE / 2
 LOOP_CODES = (0, MID_CODE, FULL_CODE)
@@ -36,30 +37,43 @@ PNP = {
 }
 
 # RES_XHIGH_PO CARD
-SHEET = 2000.0                     # ohm per square of the body
+# the continuous card of libs.tech/combined, which the benches load; its voltage terms are left out
+SHEET = 2000.0                     # ohm per square of the body at tt
+SHEET_SPREAD = 300.0               # ohm per square at res high (+1) and res low (-1)
+LENGTH_LOSS = 0.0592               # um
+WIDTH_LOSS = 0.056                 # um
+CROWDING = 0.0672                  # width lost per um below 0.69 um
+HEAD = 188.2                       # ohm um, each of the two heads
 HEAD_DROP = 2.08                   # um of head at each end, outside the drawn length
 MATERIAL_TC1 = -1.47e-3            # per K about 25 °C; the installed cards do not apply it
 
 
+def _body_width(width):
+    width = float(width)
+    if not width > 0:
+        raise ValueError(f"width {width} um must be positive")
+    body = width - WIDTH_LOSS - CROWDING * max(0.69 - width, 0.0)
+    if body <= 0:
+        raise ValueError(f"a {width} um segment has no body width left")
+    return body
+
+
 def end_resistance(width):
-    return -46.62 / width ** 2 + 331.73 / width + 20.576
+    """Both heads of one segment."""
+    return 2 * HEAD / (_body_width(width) + 1.41)
 
 
 def segment_resistance(width, length, corner=0):
-    """The kit card's res_xhigh_po value, corner -1 (res low), 0 or +1 (res high)."""
-    spread = 5.0 * corner
-    r0 = 17.23 / width + 2.318
-    r1 = 11.76 / width
-    total = spread * math.sqrt(2 * r0 ** 2 + (r1 * length) ** 2)
-    ends = spread * math.sqrt(2) * r0
-    return end_resistance(width) + ends + (length * SHEET + total - ends) / width
+    """The card's res_xhigh_po value, corner -1 (res low), 0 or +1 (res high)."""
+    sheet = SHEET + SHEET_SPREAD * corner
+    return end_resistance(width) + sheet * (float(length) - LENGTH_LOSS) / _body_width(width)
 
 
 def segment_length(resistance, width):
     body = resistance - end_resistance(width)
     if body <= 0:
         raise ValueError(f"{resistance:.0f} ohm is below the end resistance of a {width} um segment")
-    return body * width / SHEET
+    return body * _body_width(width) / SHEET + LENGTH_LOSS
 
 
 # MOS FIGURES
@@ -67,20 +81,19 @@ COX = 3.9 * 8.854e-12 / 4.148e-9 * 1e-12   # F/um², nfet_01v8 toxe
 CGSO = 2.449e-10 * 1e-6                    # F/um of width, nfet_01v8
 
 # FIRST-CUT CHOICES
-LEG_CURRENT = 2e-6                 # I_PTAT per leg at 27 °C
+LEG_CURRENT = 4e-6                 # I_PTAT per leg at 27 °C
 N3 = 36                            # R3 in units, sets ΔS
 LEG_UNITS = 4 * N3                 # Ra and Rb
 CROSSINGS = (90.0, -10.0)          # hot and cold steering crossings, °C
 DIVIDER_CURRENT = 0.5e-6
 ZETA = 1.3                         # subthreshold slope factor of the steering pairs
 PAIR_SOURCE_GATE = 0.50            # V, lvt pfet carrying Is at -40 °C
-STRING_CURRENT = 2e-6
 STRING_SEGMENTS = 31
 TAP = 16
 TAP_STEP = 0.0013                  # of VREF per tap, half the first plan's (review R1)
 VREF = 1.000
 LOAD = 100e-12
-FILTER = 10e6                      # R_F
+FILTER = 40e6                      # R_F
 A1_AREA = 3000.0                   # um² of gate per input device
 A1_LENGTH = 10.0                   # um
 A1_TAIL = 2e-6
@@ -107,9 +120,13 @@ ALLOTTED = {                       # A at 27 °C, not worked out here
 }
 UNIT_WIDTH = 5.73                  # um, core resistor unit
 STRING_WIDTH = 2.85                # um, tap string segment
+STRING_LENGTH = 0.74               # um, as drawn in res_w285_l074_s31
+STRING_VREF1 = 1.2409              # V, the zero-TC VREF1 of the schematic at tt, where tap 16 gives 1.000 V
 END_WIDTH = 0.69                   # um, the string's end resistors, one segment each
 FILTER_WIDTH = 0.35                # um, R_F
-FILTER_SEGMENTS = 2                # equal segments of R_F, folded once
+FILTER_SEGMENTS = 8                # equal segments of R_F, folded
+STRING_SEGMENT = segment_resistance(STRING_WIDTH, STRING_LENGTH)
+STRING_CURRENT = TAP_STEP * VREF / STRING_SEGMENT
 
 
 def _finite(value, name):
@@ -273,7 +290,7 @@ def steering(i_s, veb3, ve, vc, temperature, zeta=ZETA):
 def operating_point(core, temperature, code):
     temperature = _finite(temperature, "temperature")
     i = ptat_current(core.r3, temperature)
-    veb2 = emitter_voltage(i, temperature)
+    veb2 = emitter_voltage(i, temperature, units=Q2_UNITS)
     base = veb2 + i * (core.r_leg + core.r_temp(code)) + 2 * i * core.r4
     ve_ratio, vc_ratio = core.taps()
     if core.n5 <= 0:
@@ -418,7 +435,9 @@ def first_cut():
         core = replace(core, n5=int(round(10 ** best.x)))
         core = replace(core, n4=_r4_for_mid_code(core))
         vref1 = float(operating_point(core, np.array([ROOM]), MID_CODE).vref1[0])
-    return replace(core, n4=int(round(core.n4)))
+    core = replace(core, n4=int(round(core.n4)))
+    vref1 = float(operating_point(core, np.array([ROOM]), MID_CODE).vref1[0])
+    return replace(core, divider=_divider_for(core, vref1))
 
 
 def uncompensated(core):
@@ -678,6 +697,29 @@ def output_noise(core, code, string, vref1, temperature=ROOM, filter_resistance=
     result = {name: 1e6 * math.sqrt(value) for name, value in power.items()}
     result["total"] = 1e6 * math.sqrt(sum(power.values()))
     return result, pole
+
+
+def body_noise(core, code, string, temperature=ROOM, filter_resistance=FILTER, band=NOISE_BAND):
+    """Noise at VREF from the resistors alone, µVrms by group and in total. ngspice's .noise leaves out the
+    body of every res_xhigh_po, whose value is an expression of its voltage, so this bounds what it misses."""
+    t = float(kelvin(temperature))
+    r_temp = float(core.r_temp(code))
+    resistive = {"R4": core.r4, "Ra": core.r_leg, "Rb": core.r_leg, "R_TEMP_A, R3, Q1": r_temp + core.r3,
+                 "R_TEMP_B, Q2": r_temp}
+    beta = feedback_factor(core, code)
+    ratio = string.ratio(TAP)
+    source = string.thevenin(TAP) + TREE_DEPTH * GATE_ON
+    pole = 1 / (2 * math.pi * (filter_resistance + source) * LOAD)
+    power = {}
+    for name, first, second, resistance, _ in _network(core, code):
+        nodes = _solve(core, code, 0.0, 0.0, {first: 1 / resistance, second: -1 / resistance})
+        density = abs(nodes["A"] - nodes["B"]) ** 2 * 4 * BOLTZMANN * t * resistive[name]
+        power[name] = white_in_band(density * (ratio / beta) ** 2, pole, band)
+    power["tap string and tree"] = white_in_band(4 * BOLTZMANN * t * source, pole, band)
+    power["R_F"] = white_in_band(4 * BOLTZMANN * t * filter_resistance, pole, band)
+    result = {name: 1e6 * math.sqrt(value) for name, value in power.items()}
+    result["total"] = 1e6 * math.sqrt(sum(power.values()))
+    return result
 
 
 # START-UP

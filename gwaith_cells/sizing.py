@@ -41,7 +41,7 @@ def figures():
     code = prediction.code
     room = np.array([a.ROOM])
     vref1 = float(a.operating_point(core, room, code).vref1[0])
-    string = a.design_string(vref1)
+    string = a.design_string(a.STRING_VREF1)
     trimmed = a.operating_point(core, a.TEMPERATURES, code)
     bare = a.uncompensated(core)
     bare_code = a.zero_slope_code(bare)[1].code
@@ -61,7 +61,7 @@ def figures():
         bare_code=bare_code, bandwidth=bandwidth, loops=loops, string_length=string_length,
         unit_length=unit_length, cold=cold, hot=hot, slowest=slowest,
         startup=a.startup_budget(string, cold, slowest[1]),
-        startup_wide=a.startup_budget(a.design_string(vref1, current=2 * a.STRING_CURRENT), cold, slowest[1]),
+        startup_wide=a.startup_budget(a.design_string(a.STRING_VREF1, current=2 * a.STRING_CURRENT), cold, slowest[1]),
     )
 
 
@@ -158,10 +158,13 @@ def sheet():
     ratio = string.ratio(a.TAP)
     out += heading("Output string", "-")
     out += [
-        f"The string runs at {a.STRING_CURRENT * 1e6:g} µA from VREF1 = {vref1:.4f} V. Tap {a.TAP} is at a ratio "
+        f"The string is sized from its segment as drawn, {ohm(a.STRING_SEGMENT)} by the card, for VREF1 = "
+        f"{a.STRING_VREF1:g} V, the zero-TC value on the schematic. "
+        f"It runs at {a.STRING_CURRENT * 1e6:.2f} µA. Tap {a.TAP} is at a ratio "
         f"of {ratio:.4f} (1.000 V), one tap is {a.TAP_STEP * 100:.2f} % of VREF, and the taps span "
         f"{(string.ratio(0) / ratio - 1) * 100:.2f} % to +{(string.ratio(31) / ratio - 1) * 100:.2f} %. "
-        f"The amplitude code nearest 1.000 V is {a.amplitude_code(string, vref1)}. "
+        f"The amplitude code nearest 1.000 V is {a.amplitude_code(string, a.STRING_VREF1)}, and "
+        f"{a.amplitude_code(string, vref1)} at the model's VREF1 of {vref1:.4f} V. "
         f"The tap's Thevenin resistance is {ohm(string.thevenin(a.TAP))} at tt and "
         f"{ohm(string.thevenin(a.TAP) * f['cold'])} at res high and -40 °C "
         "(the card's corner with the material's TC1).",
@@ -262,10 +265,10 @@ def sheet():
         "",
     ]
     rows = [[name, f"{value * 1e6:.1f}", f"{wide[name] * 1e6:.1f}"] for name, value in phases.items()]
-    out += table(["phase", f"{a.STRING_CURRENT * 1e6:g} µA string (µs)", f"{2 * a.STRING_CURRENT * 1e6:g} µA string (µs)"],
+    out += table(["phase", f"{a.STRING_CURRENT * 1e6:.2f} µA string (µs)", f"{2 * a.STRING_CURRENT * 1e6:.2f} µA string (µs)"],
                  rows)
     out += [
-        f"The bypass opens {phases['total'] * 1e6:.0f} µs after the ramp begins with the {a.STRING_CURRENT * 1e6:g} µA "
+        f"The bypass opens {phases['total'] * 1e6:.0f} µs after the ramp begins with the {a.STRING_CURRENT * 1e6:.2f} µA "
         "string. The limit is 100 µs and the goal 50 µs. "
         f"For comparison, the tap alone charges 100 pF from zero to 0.1 % in {alone * 1e6:.1f} µs at tt "
         f"(τ = {tau_tt * 1e6:.2f} µs).",

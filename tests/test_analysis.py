@@ -1,12 +1,15 @@
 import math
+import os
 import pathlib
 from dataclasses import replace
 
 import numpy as np
+from scipy.optimize import brentq
 import pytest
 
 from gwaith_cells import analysis as a
 from gwaith_cells import sizing
+from conftest import CASES, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 VT_27 = 8.617333262e-5 * 300.15          # 25.865 mV
@@ -111,9 +114,11 @@ def test_zero_tc_vref1_against_first_order_bandgap(core):
 
 
 def test_first_cut_trims_near_mid_code(core):
-    zero_code, prediction = a.zero_slope_code(core)
-    assert abs(zero_code - a.MID_CODE) < 1.0
-    assert core.r3 == pytest.approx(26.89e3, rel=1e-3) and core.n3 == 36
+    # one unit of R4 moves the zero of the slope by about two codes, so whole units leave it within one
+    true_code = brentq(lambda code: a.fitted_slope(core, code), 0, a.FULL_CODE, xtol=1e-4)
+    assert abs(true_code - a.MID_CODE) < 1.0
+    assert abs(a.zero_slope_code(core)[0] - true_code) < 1.0
+    assert core.r3 == pytest.approx(13.45e3, rel=1e-3) and core.n3 == 36
     assert core.r_leg == 4 * core.r3
 
 
@@ -252,7 +257,7 @@ def test_tap_ratio_for_one_volt():
 
 
 def test_string_against_the_review():
-    string = a.design_string(1.224, step=0.0026)            # the first plan's step, which O2 worked
+    string = a.design_string(1.224, current=2e-6, step=0.0026)   # the first plan's string, which O2 worked
     assert string.ratio(16) == pytest.approx(1 / 1.224)
     assert string.thevenin(16) == pytest.approx(91.5e3, rel=5e-3)          # O2
     assert (string.ratio(17) - string.ratio(16)) * 1.224 == pytest.approx(0.0026)
@@ -354,7 +359,7 @@ def test_rejection_against_hand_value(core):
     beta = a.feedback_factor(core, 64)
     parts = a.rejection(core, 64, 1e6, 0.817, capacitance=0.0)
     assert parts["loop"] == pytest.approx(20 * math.log10(1e6 * beta / 1e3), abs=0.1)
-    assert parts["filter"] == pytest.approx(20 * math.log10(math.hypot(1, 2 * math.pi * 1e3 * 10e6 * 100e-12)))
+    assert parts["filter"] == pytest.approx(20 * math.log10(math.hypot(1, 2 * math.pi * 1e3 * 40e6 * 100e-12)))
     assert parts["tap"] == pytest.approx(1.755, abs=1e-3)
     assert parts["total"] == pytest.approx(parts["loop"] + parts["filter"] + parts["tap"])
 
@@ -405,8 +410,13 @@ def test_flicker_band_must_start_above_zero():
 def test_filter_resistor_noise_is_near_kt_over_c(core):
     string = a.design_string(1.23)
     result, pole = a.output_noise(core, 64, string, 1.23)
-    assert result["R_F"] == pytest.approx(1e6 * math.sqrt(1.380649e-23 * 300.15 / 100e-12), rel=0.05)
-    assert pole == pytest.approx(1 / (2 * math.pi * (10e6 + string.thevenin(16) + 5 * 2e3) * 100e-12))
+    total = 40e6 + string.thevenin(16) + 5 * 2e3
+    assert pole == pytest.approx(1 / (2 * math.pi * total * 100e-12))
+    # kT/C times R_F's share of the source and the part of the pole's band above 10 Hz
+    kt_over_c = 1.380649e-23 * 300.15 / 100e-12
+    band = 2 / math.pi * (math.atan(100e3 / pole) - math.atan(10.0 / pole))
+    assert result["R_F"] == pytest.approx(1e6 * math.sqrt(kt_over_c * 40e6 / total * band), rel=1e-6)
+    assert 0.9 * 1e6 * math.sqrt(kt_over_c) < result["R_F"] < 1e6 * math.sqrt(kt_over_c)
 
 
 def test_pair_noise_against_hand_value(core):
@@ -434,7 +444,7 @@ def test_resistor_noise_reaches_the_input(core):
 
 # START-UP (O2)
 def test_settling_against_the_review():
-    string = a.design_string(1.224)
+    string = a.design_string(1.224, current=2e-6)
     time, tau = a.tap_alone(string)
     assert tau == pytest.approx(9.15e-6, rel=0.01)
     assert time == pytest.approx(tau * math.log(1000))
@@ -470,21 +480,37 @@ def test_worst_corner_resistance_is_high_and_cold():
 
 # RESISTOR CARD
 def test_segment_resistance_against_hand_value():
-    # 2000 Ω/sq over 5 / 0.69 squares, and the card's end term
-    hand = 2000 * 5 / 0.69 + (-46.62 / 0.69 ** 2 + 331.73 / 0.69 + 20.576)
+    # 2000 Ω/sq over the body, 5 - 0.0592 um long and 0.69 - 0.056 um wide, and two heads of 188.2 Ω um
+    body = 0.69 - 0.056
+    hand = 2000 * (5 - 0.0592) / body + 2 * 188.2 / (body + 1.41)
     assert a.segment_resistance(0.69, 5.0) == pytest.approx(hand)
-    assert a.segment_resistance(0.69, 5.0) == pytest.approx(14.9e3, rel=0.01)
+    assert a.segment_resistance(0.69, 5.0) == pytest.approx(15.77e3, rel=0.01)
+    assert a.segment_resistance(0.69, 5.0, +1) > 1.14 * a.segment_resistance(0.69, 5.0)
     assert a.segment_length(a.segment_resistance(5.73, 1.9), 5.73) == pytest.approx(1.9)
     with pytest.raises(ValueError, match="below the end resistance"):
         a.segment_length(50.0, 5.73)
+    with pytest.raises(ValueError, match="must be positive"):
+        a.segment_resistance(0.0, 5.0)
+
+
+def test_segment_resistance_against_ngspice(tmp_path):
+    # the card of libs.tech/combined at tt, 27 °C and 1 mV, which the benches load
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    deck = (CASES / "res_card.sp").read_text().replace("PDK_ROOT", pdk)
+    result, figures = run_deck(tmp_path / "res_card.sp", deck, timeout=60)
+    segments = {"r_w035_l874p9": (0.35, 874.9), "r_w069_l168p775": (0.69, 168.775), "r_w285_l0p74": (2.85, 0.74),
+                "r_w573_l0p85": (5.73, 0.85), "r_w573_l38p3": (5.73, 38.3)}
+    assert set(figures) >= set(segments), result.stdout[-2000:] + result.stderr[-2000:]
+    for name, (width, length) in segments.items():
+        assert a.segment_resistance(width, length) == pytest.approx(figures[name], rel=5e-4), name
 
 
 # SUPPLY CURRENT
 def test_supply_currents_add_up(core):
     string = a.design_string(1.23)
     typical = a.supply_currents(core, string, 64)
-    assert typical["core legs, 2 I_PTAT"] == pytest.approx(4e-6, rel=1e-3)
-    assert typical["tap string"] == pytest.approx(2e-6, rel=0.01)
+    assert typical["core legs, 2 I_PTAT"] == pytest.approx(8e-6, rel=1e-3)
+    assert typical["tap string"] == pytest.approx(a.STRING_CURRENT, rel=0.01)
     assert typical["total"] == pytest.approx(sum(value for name, value in typical.items() if name != "total"))
     hot = a.supply_currents(core, string, 64, 125.0, 0.8)
     assert typical["total"] < hot["total"] < 50e-6
