@@ -180,7 +180,7 @@ The schematic gives 15770 Ω at tt, so the extracted wiring adds 7 Ω. At ff the
 Bandgap resistors
 ~~~~~~~~~~~~~~~~~
 
-The bandgap's DC solutions converged badly on long chains of segments, because every link adds an inner node. R3, Ra, Rb, R4 and each group of the TC stack are therefore one segment whose length gives the value: n units are one 5.73 µm segment whose length gives n x R_unit by the card's body and head terms (``analysis.segment_length``), rounded to the nearest 0.005 µm. The first core's unit was 747.0 Ω of an older form of the card in ``analysis.py``; the card of ``libs.tech/combined`` that the benches load gives 709 Ω for its 1.92 µm, and every one of its segments 1 % (5.73 µm wide) to 29 % (0.35 µm wide, R_F) above the old form, because the old form had neither the width loss of 0.056 µm nor the narrowing below 0.69 µm. ``analysis.py`` now follows the installed card, and ``tests/test_analysis.py`` holds it within 0.05 % of ngspice on five segments (``tests/cases/res_card.sp``). The core at 4 µA a leg keeps the unit counts at 373.5 Ω a unit (5.73 x 0.97 µm). The values below are ``analysis.segment_resistance`` at tt for each segment, which is the card's value at low voltage. The areas are CELL.area_um2 of ``signoff run signoff/primitives.toml``: for the first core's sets at 6ccfe77, in which the six cells passed DRC (the kit's KLayout deck and Magic), LVS and PEX, and for the new sets in the run of this step's working tree, in which they passed the same checks.
+The bandgap's DC solutions converged badly on long chains of segments, because every link adds an inner node. R3, Ra, Rb, R4 and each group of the TC stack are therefore one segment whose length gives the value: n units are one 5.73 µm segment whose length gives n x R_unit by the card's body and head terms (``analysis.segment_length``), rounded to the nearest 0.005 µm. The first core's unit was 747.0 Ω of an older form of the card in ``analysis.py``; the card of ``libs.tech/combined`` that the benches load gives 709 Ω for its 1.92 µm, and every one of its segments 1 % (5.73 µm wide) to 29 % (0.35 µm wide, R_F) above the old form, because the old form had neither the width loss of 0.056 µm nor the narrowing below 0.69 µm. ``analysis.py`` now follows the installed card, and ``tests/test_analysis.py`` holds it within 0.05 % of ngspice on five segments (``tests/cases/res_card.sp``). The core at 4 µA a leg keeps the unit counts at 373.5 Ω a unit (5.73 x 0.97 µm). The values below are ``analysis.segment_resistance`` at tt for each segment, which is the card's value at low voltage. The areas are CELL.area_um2 of ``signoff run signoff/primitives.toml``: for the first core's sets at 6ccfe77, in which the six cells passed DRC (the kit's KLayout deck and Magic), LVS and PEX, and for the new sets in the CI run of commit 3c8932b, in which they passed the same checks.
 
 .. list-table::
    :header-rows: 1
@@ -1554,7 +1554,7 @@ With the search at 27 °C alone and a target taken again for this core (1.241 V)
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every row at its points on the new core, from ``signoff run signoff/bandgap.toml`` of this step's tree (trim rows with the slope search, the others before it, which does not touch them), against the first core's figures of the run of commit 87075a0:
+Every row at its points on the new core, from ``signoff run signoff/bandgap.toml`` in the CI run of a clean clone of commit 3c8932b, against the first core's figures of the run of commit 87075a0:
 
 .. list-table::
    :header-rows: 1
@@ -1681,6 +1681,10 @@ We time ``.ci/run`` on a clean clone under ``taskset -c 0,1``, with other runs k
      - checks' cases and documents (issue 19), with other runs on the six other cores and a timing probe on core 0 for about two minutes
      - 1920
      - 1238 + 528
+   * - 3c8932b
+     - the core at 4 µA a leg with the slope search in the trim bench (issue 20), with other runs on the six other cores
+     - 2722
+     - 1473 + 1081
 
 On the same benches (from 4d4f924 on) CI took 1609 to 1920 s on this machine and 2295 s on another, so the machine and the load beside the two cores move it by 40 %. Against the worst run, 2499 s (41.7 min, 72e9455), the 60-minute limit holds with 18 minutes to spare. The bandgap's signoff run does not hold its budget at the worst: 2130 s (35.5 min) at 2ce10a7 on the other machine, against 1506 s (25.1 min) here at 4d4f924. Its largest parts are the loop bench (894 s here, about 1383 s there) and the second trim run of the TC-switch fault, and the step with the slope search brings the benches within the budget.
 
