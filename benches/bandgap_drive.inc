@@ -34,13 +34,19 @@ Baid vdd vref1 I = 0.5u * (1 - tanh((v(vref1) - 0.7) / 0.1))
 .param guess_veb = {0.6585 - 0.00192 * (at_temp - 27)}
 .param guess_ptat = {4e-6 * (at_temp + 273.15) / 300.15}
 .param guess_sense = {guess_veb + guess_ptat * 373.5 * at_code}
-.nodeset v(vref1)=1.23 v(x_bg.x)={guess_sense + guess_ptat * 53.78e3} v(x_bg.a)={guess_sense}
+.param guess_x = {guess_sense + guess_ptat * 53.78e3}
+.param guess_vref1 = {guess_x + guess_ptat * 65.74e3 + 0.002}
+.param guess_tap = {guess_vref1 * (0.78928 + 0.0010429 * (16 * bit_amp4 + 8 * bit_amp3 + 4 * bit_amp2 + 2 * bit_amp1 + bit_amp0))}
+.nodeset v(vref1)={guess_vref1} v(x_bg.x)={guess_x} v(x_bg.a)={guess_sense}
 .nodeset v(x_bg.b)={guess_sense} v(x_bg.sa)={guess_veb} v(x_bg.eb)={guess_veb}
-.nodeset v(x_bg.ea)={guess_veb - 1.792e-4 * (at_temp + 273.15)} v(x_bg.tap)=1.0 v(vref)=1.0
-.nodeset v(x_bg.xa1.tail)={guess_sense - 0.489 + 0.00113 * (at_temp - 27)}
-.nodeset v(x_bg.xa1.nd1)={vdd - 0.588 + 0.0016 * (at_temp - 27)} v(x_bg.xa1.nd2)={vdd - 0.614 + 0.00129 * (at_temp - 27)}
-.nodeset v(x_bg.xa1.m1)={vdd - 0.043} v(x_bg.xa1.m2)={vdd - 0.043} v(x_bg.xrf.n0_1)=1.0
-.nodeset v(x_bg.xrf.n0_2)=1.0 v(x_bg.xrf.n0_3)=1.0 v(x_bg.xrf.n0_4)=1.0 v(x_bg.xrf.n0_5)=1.0 v(x_bg.xrf.n0_6)=1.0 v(x_bg.xrf.n0_7)=1.0
+.nodeset v(x_bg.ea)={guess_veb - 1.792e-4 * (at_temp + 273.15)} v(x_bg.tap)={guess_tap} v(vref)={guess_tap}
+* A1's inner nodes, fitted to solutions at tt and 1.62 V over the three temperatures and codes
+.nodeset v(x_bg.xa1.tail)={0.7995 * guess_sense - 0.3377 + 0.000842 * (at_temp - 27)}
+.nodeset v(x_bg.xa1.nd1)={vdd - 0.5747 - 0.0187 * guess_sense + 0.001622 * (at_temp - 27)}
+.nodeset v(x_bg.xa1.nd2)={vdd - 0.5920 - 0.0321 * guess_sense + 0.001236 * (at_temp - 27)}
+.nodeset v(x_bg.xa1.m1)={vdd - 0.043} v(x_bg.xa1.m2)={vdd - 0.043} v(x_bg.xrf.n0_1)={guess_tap}
+.nodeset v(x_bg.xrf.n0_2)={guess_tap} v(x_bg.xrf.n0_3)={guess_tap} v(x_bg.xrf.n0_4)={guess_tap}
+.nodeset v(x_bg.xrf.n0_5)={guess_tap} v(x_bg.xrf.n0_6)={guess_tap} v(x_bg.xrf.n0_7)={guess_tap}
 * the nodes between the groups of both TC stacks follow the code
 .param guess_n1 = {guess_veb + guess_ptat * 23904 * bit_tc6}
 .param guess_n2 = {guess_n1 + guess_ptat * 11952 * bit_tc5}
@@ -50,9 +56,28 @@ Baid vdd vref1 I = 0.5u * (1 - tanh((v(vref1) - 0.7) / 0.1))
 .param guess_n6 = {guess_n5 + guess_ptat * 747 * bit_tc1}
 .nodeset v(x_bg.xstacka.n1)={guess_n1} v(x_bg.xstacka.n2)={guess_n2} v(x_bg.xstacka.n3)={guess_n3} v(x_bg.xstacka.n4)={guess_n4} v(x_bg.xstacka.n5)={guess_n5} v(x_bg.xstacka.n6)={guess_n6}
 .nodeset v(x_bg.xstackb.n1)={guess_n1} v(x_bg.xstackb.n2)={guess_n2} v(x_bg.xstackb.n3)={guess_n3} v(x_bg.xstackb.n4)={guess_n4} v(x_bg.xstackb.n5)={guess_n5} v(x_bg.xstackb.n6)={guess_n6}
-.nodeset v(x_bg.t0)=0.9792 v(x_bg.t1)=0.9805 v(x_bg.t2)=0.9818 v(x_bg.t3)=0.9831 v(x_bg.t4)=0.9844 v(x_bg.t5)=0.9857
-.nodeset v(x_bg.t6)=0.9870 v(x_bg.t7)=0.9883 v(x_bg.t8)=0.9896 v(x_bg.t9)=0.9909 v(x_bg.t10)=0.9922 v(x_bg.t11)=0.9935
-.nodeset v(x_bg.t12)=0.9948 v(x_bg.t13)=0.9961 v(x_bg.t14)=0.9974 v(x_bg.t15)=0.9987 v(x_bg.t16)=1.0000 v(x_bg.t17)=1.0013
-.nodeset v(x_bg.t18)=1.0026 v(x_bg.t19)=1.0039 v(x_bg.t20)=1.0052 v(x_bg.t21)=1.0065 v(x_bg.t22)=1.0078 v(x_bg.t23)=1.0091
-.nodeset v(x_bg.t24)=1.0104 v(x_bg.t25)=1.0117 v(x_bg.t26)=1.0130 v(x_bg.t27)=1.0143 v(x_bg.t28)=1.0156 v(x_bg.t29)=1.0169
-.nodeset v(x_bg.t30)=1.0182 v(x_bg.t31)=1.0195
+* the taps follow VREF1
+.nodeset v(x_bg.t0)={guess_vref1 * 0.78928} v(x_bg.t1)={guess_vref1 * 0.79032} v(x_bg.t2)={guess_vref1 * 0.79137} v(x_bg.t3)={guess_vref1 * 0.79241}
+.nodeset v(x_bg.t4)={guess_vref1 * 0.79345} v(x_bg.t5)={guess_vref1 * 0.79449} v(x_bg.t6)={guess_vref1 * 0.79554} v(x_bg.t7)={guess_vref1 * 0.79658}
+.nodeset v(x_bg.t8)={guess_vref1 * 0.79762} v(x_bg.t9)={guess_vref1 * 0.79867} v(x_bg.t10)={guess_vref1 * 0.79971} v(x_bg.t11)={guess_vref1 * 0.80075}
+.nodeset v(x_bg.t12)={guess_vref1 * 0.80179} v(x_bg.t13)={guess_vref1 * 0.80284} v(x_bg.t14)={guess_vref1 * 0.80388} v(x_bg.t15)={guess_vref1 * 0.80492}
+.nodeset v(x_bg.t16)={guess_vref1 * 0.80597} v(x_bg.t17)={guess_vref1 * 0.80701} v(x_bg.t18)={guess_vref1 * 0.80805} v(x_bg.t19)={guess_vref1 * 0.80910}
+.nodeset v(x_bg.t20)={guess_vref1 * 0.81014} v(x_bg.t21)={guess_vref1 * 0.81118} v(x_bg.t22)={guess_vref1 * 0.81222} v(x_bg.t23)={guess_vref1 * 0.81327}
+.nodeset v(x_bg.t24)={guess_vref1 * 0.81431} v(x_bg.t25)={guess_vref1 * 0.81535} v(x_bg.t26)={guess_vref1 * 0.81640} v(x_bg.t27)={guess_vref1 * 0.81744}
+.nodeset v(x_bg.t28)={guess_vref1 * 0.81848} v(x_bg.t29)={guess_vref1 * 0.81952} v(x_bg.t30)={guess_vref1 * 0.82057} v(x_bg.t31)={guess_vref1 * 0.82161}
+* the inverters of the trim inputs and the tree's inner nodes, which a selected tap drives
+.nodeset v(x_bg.xtree.s0b)={vdd * (1 - bit_amp0)} v(x_bg.xtree.s1b)={vdd * (1 - bit_amp1)} v(x_bg.xtree.s2b)={vdd * (1 - bit_amp2)} v(x_bg.xtree.s3b)={vdd * (1 - bit_amp3)} v(x_bg.xtree.s4b)={vdd * (1 - bit_amp4)}
+.nodeset v(x_bg.xstacka.xbit0.cb)={vdd * (1 - bit_tc0)} v(x_bg.xstacka.xbit1.cb)={vdd * (1 - bit_tc1)} v(x_bg.xstacka.xbit2.cb)={vdd * (1 - bit_tc2)} v(x_bg.xstacka.xbit3.cb)={vdd * (1 - bit_tc3)}
+.nodeset v(x_bg.xstacka.xbit4.cb)={vdd * (1 - bit_tc4)} v(x_bg.xstacka.xbit5.cb)={vdd * (1 - bit_tc5)} v(x_bg.xstacka.xbit6.cb)={vdd * (1 - bit_tc6)}
+.nodeset v(x_bg.xstackb.xbit0.cb)={vdd * (1 - bit_tc0)} v(x_bg.xstackb.xbit1.cb)={vdd * (1 - bit_tc1)} v(x_bg.xstackb.xbit2.cb)={vdd * (1 - bit_tc2)} v(x_bg.xstackb.xbit3.cb)={vdd * (1 - bit_tc3)}
+.nodeset v(x_bg.xstackb.xbit4.cb)={vdd * (1 - bit_tc4)} v(x_bg.xstackb.xbit5.cb)={vdd * (1 - bit_tc5)} v(x_bg.xstackb.xbit6.cb)={vdd * (1 - bit_tc6)}
+.nodeset v(x_bg.xtree.xmux.h0)={guess_tap} v(x_bg.xtree.xmux.h1)={guess_tap} v(x_bg.xtree.xmux.xh0.h0)={guess_tap}
+.nodeset v(x_bg.xtree.xmux.xh0.h1)={guess_tap} v(x_bg.xtree.xmux.xh0.xh0.h0)={guess_tap} v(x_bg.xtree.xmux.xh0.xh0.h1)={guess_tap}
+.nodeset v(x_bg.xtree.xmux.xh0.xh0.xh0.h0)={guess_tap} v(x_bg.xtree.xmux.xh0.xh0.xh0.h1)={guess_tap} v(x_bg.xtree.xmux.xh0.xh0.xh1.h0)={guess_tap}
+.nodeset v(x_bg.xtree.xmux.xh0.xh0.xh1.h1)={guess_tap} v(x_bg.xtree.xmux.xh0.xh1.h0)={guess_tap} v(x_bg.xtree.xmux.xh0.xh1.h1)={guess_tap}
+.nodeset v(x_bg.xtree.xmux.xh0.xh1.xh0.h0)={guess_tap} v(x_bg.xtree.xmux.xh0.xh1.xh0.h1)={guess_tap} v(x_bg.xtree.xmux.xh0.xh1.xh1.h0)={guess_tap}
+.nodeset v(x_bg.xtree.xmux.xh0.xh1.xh1.h1)={guess_tap} v(x_bg.xtree.xmux.xh1.h0)={guess_tap} v(x_bg.xtree.xmux.xh1.h1)={guess_tap}
+.nodeset v(x_bg.xtree.xmux.xh1.xh0.h0)={guess_tap} v(x_bg.xtree.xmux.xh1.xh0.h1)={guess_tap} v(x_bg.xtree.xmux.xh1.xh0.xh0.h0)={guess_tap}
+.nodeset v(x_bg.xtree.xmux.xh1.xh0.xh0.h1)={guess_tap} v(x_bg.xtree.xmux.xh1.xh0.xh1.h0)={guess_tap} v(x_bg.xtree.xmux.xh1.xh0.xh1.h1)={guess_tap}
+.nodeset v(x_bg.xtree.xmux.xh1.xh1.h0)={guess_tap} v(x_bg.xtree.xmux.xh1.xh1.h1)={guess_tap} v(x_bg.xtree.xmux.xh1.xh1.xh0.h0)={guess_tap}
+.nodeset v(x_bg.xtree.xmux.xh1.xh1.xh0.h1)={guess_tap} v(x_bg.xtree.xmux.xh1.xh1.xh1.h0)={guess_tap} v(x_bg.xtree.xmux.xh1.xh1.xh1.h1)={guess_tap}

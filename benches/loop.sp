@@ -5,6 +5,8 @@ loop: gain, crossover and phase margin of the loop of A1 and the core at TC code
 * series, with Iinj into the VREF1 side: both are zero except in the loop-gain runs (Tian's method)
 X_bg vdd 0 vref vref1 tc0 tc1 tc2 tc3 tc4 tc5 tc6 amp0 amp1 amp2 amp3 amp4 ib a1out bandgap_loop
 Vinj a1out vref1 dc 0 ac 0
+* without a guess of its own A1's side of the cut starts at 0 V, and every solve then fell into gmin stepping
+.nodeset v(a1out)={guess_vref1}
 Iinj 0 vref1 dc 0 ac 0
 Cload vref 0 100p
 Btemperature temperature 0 V = temper
@@ -19,11 +21,11 @@ let crossings = vector(6)
 op
 let reading = v(temperature)
 set run_temperature = "$&reading"
-* Below 0 C Newton from the guess diverges into a state far outside the rails before gmin stepping
-* rescues it, on every operating point, the one that each ac or noise analysis solves again included;
-* there the solves after the first start with gmin stepping (signoff sim of the loop bench at sf,
-* -40 C, 1.98 V: 72 s against 85 s, with the same figures; a probe deck with it from the first solve on took
-* 45 s against 105 s). Above 0 C it costs time, so it is left off there.
+* Below 0 C Newton from the first core's guess diverged into a state far outside the rails before gmin
+* stepping rescued it, on every operating point, the one that each ac analysis solves again included;
+* there the solves after the first start with gmin stepping (signoff sim of the loop bench at sf, -40 C,
+* 1.98 V on the first core: 72 s against 85 s, with the same figures). With the guess of the core at 4 uA
+* a leg it moves the time by about 1 s either way at -40 C. Above 0 C it costs time, so it is left off there.
 if $run_temperature < 0
   option noopiter
 end

@@ -21,53 +21,37 @@ set level = 1.0
 set broken = 0
 
 * TC CODE BY THE SLOPE SEARCH
-* VREF at codes 0 and 127 at 1.8 V and five temperatures from -40 to 125 C. Each temperature gets one reset
-* with the guess of mid code; codes 0 and 127 are then solved from that solution with only their sources
-* changed, and a solve outside the working state gets a reset with its own code's guess and the nudges. A
-* line is fitted to each code's readings, the step is the difference of the slopes over 127 (Eq. 5), and the
-* code is minus the slope at code 0 over the step, rounded and clamped to 0..127 (Eq. 6). A step below
-* 0.5 uV/K, or of the wrong sign, fails the run, as gwaith_cells/trim.py refuses it.
+* VREF at codes 0 and 127 at 1.8 V and five temperatures from -40 to 125 C. Each code gets one reset with
+* its guess for -40 C and is then solved upwards in temperature from the solution before; a solve outside
+* the working state gets a reset with the guess of its code and temperature, and the nudges. A jump of the
+* code on its sources took 0.7 to 1.2 s to solve and at -40 and 125 C landed outside, where a reset costs
+* 0.6 s and a step of the temperature about 0.2 s. A line is fitted to each code's readings, the step is the
+* difference of the slopes over 127 (Eq. 5), and the code is minus the slope at code 0 over the step,
+* rounded and clamped to 0..127 (Eq. 6). A step below 0.5 uV/K, or of the wrong sign, fails the run, as
+* gwaith_cells/trim.py refuses it.
 compose slope_grid values -40 1.25 42.5 83.75 125
 let low_code = vector(5)
 let high_code = vector(5)
 alterparam vdd = 1.8
-set index = 0
-foreach temperature -40 1.25 42.5 83.75 125
-  if $broken = 0
-    alterparam at_temp = $temperature
-    alterparam at_code = 64
-    foreach bit 0 1 2 3 4 5
-      alter vtc$bit dc = 0
-      alterparam bit_tc$bit = 0
-    end
-    alter vtc6 dc = 1.8
-    alterparam bit_tc6 = 1
-    reset
-    foreach nudge 0 0.1 -0.1 0.2 -0.2
-      let point = $temperature + $nudge
-      set point = "$&point"
-      option temp = $point
-      op
-      if v(vref1) > 1.05 & v(vref1) < 1.4
-        break
-      end
-      echo trim bench: VREF1 = $&v(vref1) V at TC code 64 and $point C
-    end
-    foreach code 0 127
-      set bit_value = 0
-      if $code > 0
-        set bit_value = 1
-      end
-      foreach bit 0 1 2 3 4 5 6
-        alter vtc$bit dc = $bit_value * 1.8
-      end
+foreach code 0 127
+  set bit_value = 0
+  if $code > 0
+    set bit_value = 1
+  end
+  foreach bit 0 1 2 3 4 5 6
+    alter vtc$bit dc = $bit_value * 1.8
+    alterparam bit_tc$bit = $bit_value
+  end
+  alterparam at_code = $code
+  alterparam at_temp = -40
+  reset
+  set index = 0
+  foreach temperature -40 1.25 42.5 83.75 125
+    if $broken = 0
       option temp = $temperature
       op
       if v(vref1) < 1.05 | v(vref1) > 1.4
-        alterparam at_code = $code
-        foreach bit 0 1 2 3 4 5 6
-          alterparam bit_tc$bit = $bit_value
-        end
+        alterparam at_temp = $temperature
         reset
         foreach nudge 0 0.1 -0.1 0.2 -0.2
           let point = $temperature + $nudge
@@ -97,6 +81,8 @@ foreach temperature -40 1.25 42.5 83.75 125
     set index = "$&next"
   end
 end
+
+* CODE FROM THE SLOPES
 setplot $store
 set tc_code = 64
 if $broken = 0
@@ -119,6 +105,8 @@ if $broken = 0
     set tc_code = "$&code"
   end
 end
+
+* CODE ON THE TRIM INPUTS
 foreach bit 0 1 2 3 4 5 6
   let value = floor($tc_code / 2 ^ $bit) - 2 * floor($tc_code / 2 ^ ($bit + 1))
   alter vtc$bit dc = $&value * 1.8

@@ -1180,7 +1180,7 @@ Benches
 
 ``benches/trim.sp`` is the trim procedure of the architecture:
 
-- the slope search of Eqs. 5 and 6 for the TC code: VREF at codes 0 and 127 at 1.8 V and at -40, 1.25, 42.5, 83.75 and 125 °C, both codes at each temperature from one reset with the guess of mid code and their sources changed, a line fitted to each, and the code of zero slope, rounded and clamped to 0..127; a step below 0.5 µV/K or of the wrong sign fails the run (Core at 4 µA a leg, Trim). The first core's bench searched the code at 27 °C alone, towards the zero-TC VREF1 of the tt schematic (1.2353 V from code 65), with a 7-step search;
+- the slope search of Eqs. 5 and 6 for the TC code: VREF at codes 0 and 127 at 1.8 V and at -40, 1.25, 42.5, 83.75 and 125 °C, each code from one reset with its guess for -40 °C and solved upwards in temperature, a line fitted to each, and the code of zero slope, rounded and clamped to 0..127; a step below 0.5 µV/K or of the wrong sign fails the run (Core at 4 µA a leg, Trim). The first core's bench searched the code at 27 °C alone, towards the zero-TC VREF1 of the tt schematic (1.2353 V from code 65), with a 7-step search;
 - the tap nearest 1.000 V at 27 °C and 1.8 V, read from the 32 taps of one solve (the first core's bench took a 5-step search of the tap);
 - one nested sweep of VREF from -40 to 125 °C in 21 steps at 1.62, 1.8 and 1.98 V, upwards, after a single reset with the guess for -40 °C and 1.62 V; where a supply's points leave the working state they are solved one by one, upwards, and only a point that still lands outside gets the reset and the nudges. Over the 40 samples at tt the nested sweep gives the same codes and TC within 0.05 ppm/°C as the first form, a reset and a sweep for each supply, needs no fallback where the first form needed 11, and takes 829 CPU-seconds against 1238. An earlier version of these notes put a reset at 7 to 10 s, which a timing does not bear out. In tt_sample_1's trim deck from the signoff run of commit 87075a0, timed three times on one core with ngspice 45 and the run's ``.spiceinit`` (a shell script between the commands wrote the clock), a reset took 0.49 to 0.56 s, an operating point or a code change with its solve 0.11 to 0.12 s, and the nested sweep's 63 points 7.1 to 7.5 s. The whole deck took 14.1 to 14.4 s, so the swept points set its time. The guess matters more than the resets: with the guess of 27 °C left in place of that of -40 °C, the same sweep took 45 to 52 s, because under ``ngbehavior=hsa`` it solves each point from the guess. The trim inputs stay at 1.62 V in the sweep, far above every threshold at each supply. The characterisation runs below used the first form.
 
@@ -1549,7 +1549,37 @@ The benches follow the new core: the guess of ``benches/bandgap_drive.inc`` (V_E
 Trim
 ~~~~
 
-With the search at 27 °C alone and a target taken again for this core (1.241 V), the trim bench gave tc 18.6 to 34.6 ppm/°C over the 40 samples at tt and vref_low 0.99492 V at sample 15, below the 0.995 V that the first core met by 0.01 mV. Sample 15's zero-TC VREF1 lies 4.7 mV above the target, so the search at 27 °C took a code about five steps off, and its residue below the 27 °C value is 0.55 %. This is the fault of the one-temperature trim that finding T1 names, so the slope search of the next step (Eqs. 5 and 6) is taken now to keep the row: the bench reads VREF at codes 0 and 127 at 1.8 V at -40, 1.25, 42.5, 83.75 and 125 °C, both codes at each temperature from one reset with the guess of mid code and their sources changed, fits a line to each, and takes the code of zero slope, rounded and clamped. The amplitude code is the tap nearest 1.000 V at 27 °C and 1.8 V, read from the 32 taps of one solve. At tt without mismatch it gives slopes of -251.42 and +231.39 µV/K on VREF at codes 0 and 127, code 66, tap 16 and a box TC of 18.9 ppm/°C; over the 40 samples tc is 17.9 to 29.1 ppm/°C (9 over 25), vref_low 0.99516 V and vref_high 1.0010 V. At -40 °C six solves in five samples landed outside the working state and were brought back by the reset with their own code's guess.
+With the search at 27 °C alone and a target taken again for this core (1.241 V), the trim bench gave tc 18.6 to 34.6 ppm/°C over the 40 samples at tt and vref_low 0.99492 V at sample 15, below the 0.995 V that the first core met by 0.01 mV. Sample 15's zero-TC VREF1 lies 4.7 mV above the target, so the search at 27 °C took a code about five steps off, and its residue below the 27 °C value is 0.55 %. This is the fault of the one-temperature trim that finding T1 names, so the slope search of the next step (Eqs. 5 and 6) is taken now to keep the row: the bench reads VREF at codes 0 and 127 at 1.8 V at -40, 1.25, 42.5, 83.75 and 125 °C, fits a line to each, and takes the code of zero slope, rounded and clamped. The amplitude code is the tap nearest 1.000 V at 27 °C and 1.8 V, read from the 32 taps of one solve. At tt without mismatch it gives slopes of -251.44 and +231.39 µV/K on VREF at codes 0 and 127, code 66, tap 16 and a box TC of 18.9 ppm/°C; over the 40 samples tc is 17.9 to 29.1 ppm/°C (9 over 25), vref_low 0.99516 V and vref_high 1.0010 V.
+
+The first form of the search solved both codes at each temperature from one reset with the guess of mid code, with the codes changed on their sources, as the plan has it. On this core a jump of the code on the sources took 0.7 to 1.2 s to solve, against 0.15 to 0.2 s for a solve from a close guess, and at -40 and 125 °C code 127 landed outside the working state and needed its reset anyway (six solves in five samples). Each code now gets one reset with its guess for -40 °C, 0.6 s, and is solved upwards in temperature from the solution before, about 0.2 s a step; a solve outside the working state still gets its own reset and the nudges, which none of the 40 samples needed. On the 40 samples both forms pick the same TC and amplitude codes, and the rows' figures agree within 0.01 ppm/°C and 0.01 mV; the trim bench's deck of tt sample 1 took 17.6 s on one core against 29 to 31 s for the first form. The slope search lands on the best code at tt without mismatch. The trim bench's deck with the code set by hand and the same nested sweep (a probe, not kept) gives the worst box TC of the three supplies at each code:
+
+.. list-table::
+   :header-rows: 1
+
+   * - code
+     - 60
+     - 62
+     - 63
+     - 64
+     - 65
+     - 66
+     - 67
+     - 68
+     - 70
+     - 72
+   * - box TC (ppm/°C)
+     - 34.0
+     - 29.1
+     - 26.9
+     - 23.0
+     - 21.0
+     - 18.9
+     - 20.2
+     - 22.3
+     - 26.5
+     - 31.4
+
+The step from 63 to 64 is 3.9 ppm/°C against about 2 for the others, because at the carry into bit 6 six switches change state at once. ``tests/test_trim_bench.py`` runs the bench's lines from the slopes to the code on straight lines of VREF and compares the code with ``gwaith_cells/trim.py`` on both sides of each rounding and clamping edge and of the least step, and compares the code that the bench printed for tt sample 1 (``tests/cases/trim_tt_sample_1.txt``, code 63 from -250.77 and +257.70 µV/K) with ``trim.predict_code`` on the printed slopes.
 
 Results on the schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1613,6 +1643,17 @@ Every row at its points on the new core, from ``signoff run signoff/bandgap.toml
      - 54.1 to 63.2
 
 vref_tap_error is about four times the first core's with R_F three times larger: 0.146 mV through 40 MΩ is 3.6 pA into VREF at ss, 27 °C, against the 12 pA that 0.5 mV allows. The supply current is largest at ff, 125 °C and 1.98 V, where the review's probe gave 23.4 µA. The least rejection rose by 9.3 dB, about what R_F's pole gives at 1 kHz (9.8 dB from 12.9 to 40 MΩ), and the worst point moved from ff to fs at 125 °C and 1.62 V; the psrr row is the next step's.
+
+Bench time
+~~~~~~~~~~
+
+The netlist of this core was timed first, in tt sample 1's trim deck from ``signoff sim signoff/bandgap.toml trim --schematic``, three runs on one otherwise idle core with ngspice 45 and the run's ``.spiceinit``, a shell script between the commands writing the clock: loading 1.4 to 1.6 s, a reset 0.56 to 0.64 s, an operating point from a close guess 0.17 to 0.19 s, and the nested sweep's 63 points 10.9 to 12.2 s, 0.17 to 0.19 s a point. A change of the code from 0 to 64 on its sources took 3.6 to 3.9 s, in gmin stepping. Against the first core (Benches above) a point costs about half as much again, and the number of swept points and resets still sets the time.
+
+The guess decides the rest. With the first core's guess carried over, every solve at -40 °C fell into gmin stepping, 1.7 s for one operating point at code 64, and code 127 there took up to 6 s. The guess of ``benches/bandgap_drive.inc`` therefore follows the core in more places: VREF1 and the 32 taps follow the code and the temperature (VREF1 is X plus 2 I_PTAT R4), A1's inner nodes are fitted to solutions at tt and 1.62 V over the three temperatures and codes, the inverters of the trim inputs sit at their logic levels, and the tree's 30 inner nodes at the selected tap. With it the same solve at -40 °C takes 0.16 s, and over the 40 samples a trim deck falls into gmin stepping at most twice, and 12 of them never. The loop bench cuts A1's output from VREF1 onto a node of its own, which had no guess and started at 0 V, so every one of its solves fell into gmin stepping: one operating point took 14.7 s and 2.7 s with a guess there, and the loop bench's 30 runs took 485 s against 1511 s (six runs at a time on six cores, same margins to 0.001°). Option noopiter, which the ac, loop and noise benches set below 0 °C, now moves the time of a run at -40 °C by about 1 s either way.
+
+The trim bench's deck of tt sample 1 takes 18.7 to 19.4 s on one core: loading 1.5 s, the slope search 3.3 to 3.6 s, the tap and the trimmed operating point 1.6 to 1.9 s, and the reset and nested sweep 11.7 to 12.2 s. The sweep keeps its 63 points, which the box TC of the rows is taken from; a sweep of the upper half from a guess at 87 °C saved 1.1 s of its 6.3 s and costs a reset of 0.6 s, so it was not kept.
+
+The benches repeat a block of solves with the nudges around the working state. ngspice's ``source`` reads its file as a new deck and replaces the circuit (a probe with a file of control lines: the circuit became the file's title), so these blocks stay in each bench.
 
 Noise
 ~~~~~

@@ -8,6 +8,8 @@
 .param bit_tc0=0 bit_tc1=0 bit_tc2=0 bit_tc3=0 bit_tc4=0 bit_tc5=0 bit_tc6=0
 .param bit_amp0=0 bit_amp1=0 bit_amp2=0 bit_amp3=0 bit_amp4=0
 .param gm1 = 1e-4 slope = 1 hump = 0 c1 = 1.5915e-9 c2 = 15.915e-12 vtarget = 1.25 sense = 1 ratio = 0.81
+* the guess of VREF1 that the loop bench puts on A1's side of the cut, as benches/bandgap_drive.inc does
+.param guess_vref1 = {vtarget}
 Vsupply vdd 0 dc {vdd}
 Vtc0 tc0 0 dc {bit_tc0 * vdd}
 Vtc1 tc1 0 dc {bit_tc1 * vdd}

@@ -7,6 +7,8 @@
 .param bit_tc0=0 bit_tc1=0 bit_tc2=0 bit_tc3=0 bit_tc4=0 bit_tc5=0 bit_tc6=0
 .param bit_amp0=0 bit_amp1=0 bit_amp2=0 bit_amp3=0 bit_amp4=0
 .param gm1 = 4e-5 c1 = 1.5915e-9 c2 = 1.06e-12 vtarget = 1.25
+* the guess of VREF1 that the loop bench puts on A1's side of the cut, as benches/bandgap_drive.inc does
+.param guess_vref1 = {vtarget}
 .param rpeak = 190e3 lpeak = 67e-3 cpeak = 4.2e-12 rnotch = 1e12 lnotch = 1e-3 cnotch = 1e-9
 Vsupply vdd 0 dc {vdd}
 Vtc0 tc0 0 dc {bit_tc0 * vdd}
