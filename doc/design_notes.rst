@@ -1726,8 +1726,70 @@ We time ``.ci/run`` on a clean clone under ``taskset -c 0,1``, with other runs k
      - the core at 4 µA a leg with the slope search in the trim bench (issue 20), with other runs on the six other cores
      - 2722
      - 1473 + 1081
+   * - 602442f
+     - benches within the time budget (issue 21), with other runs on the six other cores
+     - 1848
+     - 932 + 745
 
-On the same benches (from 4d4f924 on) CI took 1609 to 1920 s on this machine and 2295 s on another, so the machine and the load beside the two cores move it by 40 %. Against the worst run, 2499 s (41.7 min, 72e9455), the 60-minute limit holds with 18 minutes to spare. The bandgap's signoff run does not hold its budget at the worst: 2130 s (35.5 min) at 2ce10a7 on the other machine, against 1506 s (25.1 min) here at 4d4f924. Its largest parts are the loop bench (894 s here, about 1383 s there) and the second trim run of the TC-switch fault, and the step with the slope search brings the benches within the budget.
+On the first core's benches (4d4f924 to 2ce10a7) CI took 1609 to 1920 s on this machine and 2295 s on another, so the machine and the load beside the two cores move it by 40 %. The worst run so far, 2722 s (45.4 min, 3c8932b), holds the 60-minute limit with 15 minutes to spare; its bandgap run took 2554 s, over the budget of 30 minutes, because the new core's netlist solves more slowly and its guess sent the solves at -40 °C into gmin stepping. With the benches of 602442f (Core at 4 µA a leg, Bench time) the bandgap's run takes 1677 s (28.0 min) and CI 1848 s (30.8 min). Held against the 40 % spread, the bandgap's run could reach 39 minutes on the slower machine, so its budget is not yet safe, and the curvature compensation and the extracted netlist will add to it.
+
+The bandgap's run of 602442f by bench, from the run folders of the same clone (the time from each run's command file to its log, added over both cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - runs
+     - seconds in all
+     - mean a run (s)
+     - largest run (s)
+   * - trim
+     - 40
+     - 789
+     - 19.7
+     - 23.3
+   * - loop
+     - 30
+     - 446
+     - 14.9
+     - 37.2
+   * - ac
+     - 30
+     - 210
+     - 7.0
+     - 14.5
+   * - bits
+     - 8
+     - 132
+     - 16.5
+     - 19.1
+   * - noise
+     - 30
+     - 116
+     - 3.9
+     - 9.0
+   * - op
+     - 30
+     - 92
+     - 3.1
+     - 6.6
+   * - a1
+     - 55
+     - 61
+     - 1.1
+     - 14.5
+   * - fault r3_half (op)
+     - 30
+     - 271
+     - 9.0
+     - 23.1
+   * - fault tc_switch_long (trim)
+     - 40
+     - 1459
+     - 36.5
+     - 55.4
+
+The TC-switch fault's trim runs take nearly twice the clean ones, because the patched stack moves the core away from the guess; it is now the largest single part of the bandgap's run (740 s of wall time against 932 s for the whole spec check).
 
 The run of 4d4f924 in detail, read from its log, where pytest prints its time and signoff prints each check's:
 

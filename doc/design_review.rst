@@ -68,7 +68,7 @@ The state column names the run or test that covers a finding, or says planned.
      - About 300 simulations of the RC-extracted bandgap (40 trim samples, 30 points for each of the ac, noise and op rows, 20 start-up transients and the faults) at 10 to 60 s each take more than an hour on two cores.
      - A time table measured under taskset -c 0,1 is kept in the design notes. The trim bench has a short form of about 46 DC points per sample, the start-up window is bounded, and make runs with -j2.
      - The time table in doc/design_notes.rst, and the duration of CI on every landing.
-     - passing: the CI time table in doc/design_notes.rst, measured under taskset -c 0,1 on a clean clone for every CI step; with the bandgap on its schematic (trim bench over 40 samples at tt, op, ac, loop, noise, single-bit and a1 benches, faults r3_half and tc_switch_long) .ci/run comes to about 2010 s on clean clones of commits f4a0a76 and 0a2ba1a (doc/design_notes.rst, CI time), 696 s of it the two faults; 1577 s at commit 0226b88 before the loop and noise benches, 162 s before the bandgap (commit bec557e). It grows with every block, and the bandgap's RC-extracted benches are not in it yet
+     - passing: the CI time table in doc/design_notes.rst, measured under taskset -c 0,1 on a clean clone for every CI step and for each bench of the bandgap; with the bandgap's core at 4 µA a leg on its schematic (trim bench over 40 samples at tt, op, ac, loop, noise, single-bit and a1 benches, faults r3_half and tc_switch_long) .ci/run took 1848 s on a clean clone of commit 602442f, 745 s of it the two faults, and 2722 s at 3c8932b before the benches were brought within the budget; it grows with every block, and the bandgap's RC-extracted benches are not in it yet
    * - B5, tap 16 gives 1.0 V only with the right ratio
      - serious
      - The zero-TC VREF1 of this core is about 1.224 V, not the 1.25 V the first plan assumed. A string designed for 1.25 V puts 1.000 V near tap 8 and leaves less trim range on one side.
@@ -158,7 +158,7 @@ The state column names the run or test that covers a finding, or says planned.
      - The compensated core's trim bench costs 88 s a sample under ngbehavior=hsa, and two more 21-point sweeps for the slope search bring it to about 147 s, so the rows' 40 samples and the TC-switch fault's second run take about 98 minutes on two cores against 60.
      - Codes 0 and 127 are solved at each temperature from one solution with their sources changed, on a coarser grid than the box sweep; the reset is timed on the new netlist before the benches are written, and the trim bench is held near 20 s a sample on one core, so that the bandgap's signoff run stays within 30 minutes on two cores.
      - The design notes' CI table, measured under taskset -c 0,1 on a clean clone.
-     - built: benches/trim.sp takes the code from the slope search at five temperatures, from one reset a temperature, and reads the 32 taps from one solve (doc/design_notes.rst, Core at 4 µA a leg); measured: a reset 0.49 to 0.56 s and a swept point 0.11 s on one core on the first core's netlist (doc/design_notes.rst, Benches); planned: the bench time budget and the CI table on the new core (the next step)
+     - built: benches/trim.sp takes the code from the slope search at five temperatures, each code from one reset and solved upwards in temperature, and reads the 32 taps from one solve, 18.7 to 19.4 s a sample on one core (doc/design_notes.rst, Core at 4 µA a leg, Bench time); measured on the new netlist: a reset 0.56 to 0.64 s and a swept point 0.17 to 0.19 s; passing: CI of a clean clone of 602442f under taskset -c 0,1 took 1848 s, and its bandgap run 1677 s (932 s spec, 745 s faults) against 30 minutes (doc/design_notes.rst, CI time), with a margin that the 40 % spread between machines does not cover
    * - T2, the revised core is not sized again
      - serious
      - Q2 at 0.44 µA a unit puts V_EB2 30.6, 39.4 and 52.4 mV lower at -40, 27 and 125 °C, 132 µV/K steeper, so the zero-TC code moves from 64 to about 92; at code 0 and 125 °C VREF1 falls to 1.047 V, below the benches' working floor, and V(A) to 0.466 V, below A1's bench level. Halving R4 also halves the compensation's weight.
