@@ -4,9 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {A1: nfet input pair, split-length pfet_01v8_lvt load, Miller compensation of 10.2 pF from OUT into the output device's gate} -20 -200 0 0 0.3 0.3 {}
+T {A1: nfet input pair, split-length pfet_01v8_lvt load, Miller compensation of 3.4 pF with 259 kohm in series from OUT into the output devices' gate} -20 -200 0 0 0.3 0.3 {}
 T {INM (node A) drives the diode side, so OUT falls when V(A) rises above V(B)} -20 -160 0 0 0.25 0.25 {}
-T {DRIVE and DRIVE2 source the core's 8 uA and the string's 2.25 uA at the load's current density} -20 -130 0 0 0.25 0.25 {}
 C {ipin.sym} -200 -100 0 0 {name=p1 lab=INP}
 C {ipin.sym} -200 -70 0 0 {name=p2 lab=INM}
 C {opin.sym} -120 -100 0 0 {name=p3 lab=OUT}
@@ -45,11 +44,21 @@ C {lab_pin.sym} 580 220 0 0 {name=l_DRIVE2_GB lab=nd2}
 C {lab_pin.sym} 780 280 0 1 {name=l_DRIVE2_S lab=VDD}
 C {lab_pin.sym} 780 140 0 1 {name=l_DRIVE2_NW lab=VDD}
 C {mim_w29_2x1.sym} 600 400 0 0 {name=COMP}
-C {lab_pin.sym} 740 400 0 1 {name=l_COMP_TOP lab=OUT}
+C {lab_pin.sym} 740 400 0 1 {name=l_COMP_TOP lab=cz}
 C {lab_pin.sym} 740 420 0 1 {name=l_COMP_BOT lab=nd2}
-C {mim_w29_2x1.sym} 600 500 0 0 {name=COMP2}
-C {lab_pin.sym} 740 500 0 1 {name=l_COMP2_TOP lab=OUT}
-C {lab_pin.sym} 740 520 0 1 {name=l_COMP2_BOT lab=nd2}
-C {mim_w29_2x1.sym} 600 600 0 0 {name=COMP3}
-C {lab_pin.sym} 740 600 0 1 {name=l_COMP3_TOP lab=OUT}
-C {lab_pin.sym} 740 620 0 1 {name=l_COMP3_BOT lab=nd2}
+C {res_w069_rz.sym} 600 800 0 0 {name=RZ1}
+C {lab_pin.sym} 580 800 0 0 {name=l_RZ1_A0 lab=OUT}
+C {lab_pin.sym} 780 800 0 1 {name=l_RZ1_B0 lab=z1}
+C {lab_pin.sym} 740 860 0 1 {name=l_RZ1_VSS lab=VSS}
+C {res_w069_rz.sym} 600 900 0 0 {name=RZ2}
+C {lab_pin.sym} 580 900 0 0 {name=l_RZ2_A0 lab=z1}
+C {lab_pin.sym} 780 900 0 1 {name=l_RZ2_B0 lab=z2}
+C {lab_pin.sym} 740 960 0 1 {name=l_RZ2_VSS lab=VSS}
+C {res_w069_rz.sym} 600 1000 0 0 {name=RZ3}
+C {lab_pin.sym} 580 1000 0 0 {name=l_RZ3_A0 lab=z2}
+C {lab_pin.sym} 780 1000 0 1 {name=l_RZ3_B0 lab=z3}
+C {lab_pin.sym} 740 1060 0 1 {name=l_RZ3_VSS lab=VSS}
+C {res_w069_rz.sym} 600 1100 0 0 {name=RZ4}
+C {lab_pin.sym} 580 1100 0 0 {name=l_RZ4_A0 lab=z3}
+C {lab_pin.sym} 780 1100 0 1 {name=l_RZ4_B0 lab=cz}
+C {lab_pin.sym} 740 1160 0 1 {name=l_RZ4_VSS lab=VSS}

@@ -24,13 +24,6 @@ C {ipin.sym} -200 -170 0 0 {name=p14 lab=TRIM_AMP2}
 C {ipin.sym} -200 -140 0 0 {name=p15 lab=TRIM_AMP3}
 C {ipin.sym} -200 -110 0 0 {name=p16 lab=TRIM_AMP4}
 C {ipin.sym} -200 -80 0 0 {name=p17 lab=IB}
-C {a1.sym} 0 0 0 0 {name=A1}
-C {lab_pin.sym} -20 0 0 0 {name=l_A1_INP lab=B}
-C {lab_pin.sym} -20 20 0 0 {name=l_A1_INM lab=A}
-C {lab_pin.sym} 100 0 0 1 {name=l_A1_OUT lab=VREF1}
-C {lab_pin.sym} -20 40 0 0 {name=l_A1_IB lab=IB}
-C {lab_pin.sym} 60 -60 0 1 {name=l_A1_VDD lab=VDD}
-C {lab_pin.sym} 60 100 0 1 {name=l_A1_VSS lab=VSS}
 C {res_w573_r4_4u.sym} 400 0 0 0 {name=R4}
 C {lab_pin.sym} 380 0 0 0 {name=l_R4_A0 lab=VREF1}
 C {lab_pin.sym} 620 0 0 1 {name=l_R4_B0 lab=X}
@@ -207,3 +200,10 @@ C {lab_pin.sym} 1580 1600 0 0 {name=l_BYPASS_G lab=VSS}
 C {lab_pin.sym} 1580 1620 0 0 {name=l_BYPASS_GB lab=VDD}
 C {lab_pin.sym} 1740 1680 0 1 {name=l_BYPASS_BODY lab=VSS}
 C {lab_pin.sym} 1780 1540 0 1 {name=l_BYPASS_DNW lab=VREF1}
+C {a1.sym} 0 0 0 0 {name=A1}
+C {lab_pin.sym} -20 0 0 0 {name=l_A1_INP lab=B}
+C {lab_pin.sym} -20 20 0 0 {name=l_A1_INM lab=A}
+C {lab_pin.sym} 100 0 0 1 {name=l_A1_OUT lab=VREF1}
+C {lab_pin.sym} -20 40 0 0 {name=l_A1_IB lab=IB}
+C {lab_pin.sym} 60 -60 0 1 {name=l_A1_VDD lab=VDD}
+C {lab_pin.sym} 60 100 0 1 {name=l_A1_VSS lab=VSS}

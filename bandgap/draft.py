@@ -151,7 +151,6 @@ def bandgap():
             "start-up controller drives it} 0 -260 0 0 0.25 0.25 {}"]
     out += ports(spec)
     code = {f"C{k}": f"TRIM_TC{k}" for k in range(7)}
-    out += instance("A1", "a1", 0, 0, {"INP": "B", "INM": "A", "OUT": "VREF1", "IB": "IB", "VDD": "VDD", "VSS": "VSS"})
     out += instance("R4", "res_w573_r4_4u", 400, 0, {"A0": "VREF1", "B0": "X", "VSS": "VSS"})
     out += instance("RAB", "res_w573_rab_4u", 400, 300, {"A0": "X", "B0": "A", "A1": "X", "B1": "B", "VSS": "VSS"})
     out += instance("STACKA", "stack", 900, 0, dict(code, TOP="A", BOT="SA", VDD="VDD", VSS="VSS"))
@@ -172,6 +171,8 @@ def bandgap():
     out += instance("RF", "res_w035_rf40", 1600, 1200, {"A0": "TAP", "B0": "VREF", "VSS": "VSS"})
     out += instance("BYPASS", "tg_lvt_n2_p6", 1600, 1600,
                     {"D": "VREF", "S": "TAP", "G": "VSS", "GB": "VDD", "BODY": "VSS", "DNW": "VREF1"})
+    # A1 last, so that a change inside it leaves the core's mismatch draws where they were
+    out += instance("A1", "a1", 0, 0, {"INP": "B", "INM": "A", "OUT": "VREF1", "IB": "IB", "VDD": "VDD", "VSS": "VSS"})
     save("bandgap", out)
 
 

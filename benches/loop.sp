@@ -135,7 +135,10 @@ foreach code 64 0 127
       set crossover = "$&reading"
       let reading = db(size[0])
       set dc_gain = "$&reading"
-      echo loop bench: TC code $code, load $load, loop gain $dc_gain dB at 10 Hz, crossover $crossover Hz, margin $margin degrees
+      * the sweep has 20 points a decade from 10 Hz, so 1 kHz is point 40
+      let reading = db(size[40])
+      set gain_1k = "$&reading"
+      echo loop bench: TC code $code, load $load, loop gain $dc_gain dB at 10 Hz and $gain_1k dB at 1 kHz, crossover $crossover Hz, margin $margin degrees
       setplot $store
       let margins[$slot] = $margin
       let gains[$slot] = $dc_gain

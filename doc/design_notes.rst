@@ -1665,6 +1665,87 @@ Hand comparisons
 
 The noise with nine arrays against the scaling from one array, at tt, 27 °C, 1.8 V. ``.noise`` with a summary of each device (the noise bench's deck with ``pts_per_summary`` set, a probe not kept) gives 27.30 µVrms in all: 19.94 µVrms from Q2's nine units, 14.33 from Q1's 72, 11.77 from A1's input pair, 1.95 from A1's other devices and 0.13 from the resistors' heads. The first core gave 53.4 µVrms from the PNPs and 16.0 from A1's pair. With AF = 1.30, nine times the units at the same current scales the PNPs' flicker power by 9^-0.3 = 0.517, twice the current by 2^-0.7 = 0.616, and β is unchanged, so the PNPs' share falls to 0.564 of the first core's. R_F's pole moves from 122 to 39.7 Hz (12.9 to 40 MΩ), which scales flicker noise integrated from 10 Hz by 0.750 (``analysis.flicker_in_band`` at both poles). By hand the PNPs give 53.4 x 0.564 x 0.750 = 22.6 µVrms against 24.55 from .noise, 8 % below, and A1's pair 16.0 x 0.750 = 12.0 against 11.77.
 
+Supply rejection on the core at 4 µA a leg
+------------------------------------------
+
+A1 keeps plain Miller compensation from VREF1 into its output devices' gate, now 3.4 pF (one mim_w29_2x1) with 259 kΩ in series (four res_w069_rz, 64.9 kΩ each by the card) in place of 10.2 pF. Both are library cells signed off in ``signoff/primitives.toml``. The resistor moves the compensation's zero into the left half plane near the crossover, f_z = 1 / (2π Cc (Rz - 1/gm2)), about 190 kHz with 1/gm2 near 10 kΩ, which returns the phase that the three times higher crossover costs at the sense-node poles.
+
+Where the first compensation fell short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the core of the step before (CI run of 602442f) the rejection at 1 kHz was 55.0 to 62.9 dB at the 30 points and the three codes, 17 points below 60 dB, and 59.3 to 64.7 dB at mid code. At the worst point, fs, 125 °C, 1.62 V and code 127, the ac bench's deck with VREF1 read as well (a probe) splits the 55.0 dB into 25.8 dB from VDD to VREF1 and 29.2 dB from VREF1 to VREF, where R_F's pole gives 28.0 dB and the tap ratio 1.9 dB. The loop bench gives a loop gain of 22.7 dB at 1 kHz there, so VREF1 rejects the ripple by |1 + T| (about 23 dB) and by a further 2.6 dB of the output stage's own. At code 127 and 125 °C the loop gain is only 27.7 dB at 10 Hz, because VREF1 near 1.35 V leaves the output devices about 0.26 V and little gain, so the dominant pole lies near 650 Hz and the loop gain at 1 kHz is close to its DC value.
+
+Candidates
+~~~~~~~~~~
+
+Each candidate was drawn in a copy of ``bandgap/a1.sch`` and run with ``signoff sim signoff/bandgap.toml loop a1 ac --corner tt,ss,ff,sf,fs --schematic`` (probes, not kept), psrr the least over the 30 points and three codes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cc
+     - Rz
+     - output devices
+     - psrr (dB)
+     - loop margins (°)
+     - a1 rows
+   * - 10.2 pF
+     - none
+     - 2
+     - 55.0
+     - 61.6 to 67.5
+     - gain 62.2 and 62.0 dB, ring 0.001 mV
+   * - 6.8 pF
+     - none
+     - 2
+     - 58.1 (fs, 125 °C, 1.62 V only)
+     - not run
+     - not run
+   * - 3.4 pF
+     - none
+     - 2
+     - 61.8
+     - 37.4 to 49.6, 20 points below 45
+     - ring 0.004 mV
+   * - 3.4 pF
+     - 259 kΩ
+     - 2
+     - 61.8
+     - 59.0 to 68.6
+     - gain 62.2 and 62.0 dB, ring 0.004 mV
+   * - 1.7 pF (a one-unit MIM set, not kept)
+     - 259 kΩ
+     - 2
+     - 63.5
+     - 33.6 to 47.1, 25 points below 45
+     - the kick at ff, 125 °C, 1.62 V did not end in 15 minutes
+   * - 3.4 pF
+     - 259 kΩ
+     - 3
+     - 63.3 (the 125 °C, 1.62 V points)
+     - not run
+     - gain 61.0 and 60.5 dB, ring 0.002 mV
+   * - 3.4 pF
+     - 259 kΩ
+     - 4
+     - 63.3
+     - 58.4 to 68.0
+     - gain 58.7 and 58.0 dB, missed
+
+The fourth row is drawn. A third output device reaches the 63 dB that the plan aims at, but it raises the first stage's drain-side node and takes A1's gain to within 0.5 dB of its row, and its change of A1's offset moved VREF1 at code 127 and 125 °C to 1.402 V on one sample, outside the benches' working band; a fourth misses the gain rows. The loop gain at 1 kHz at the worst point is now 27.1 dB, 4.4 dB more than before, close to the 28.2 dB that the output stage leaves at 10 Hz there, so a smaller Cc gains little more at code 127 and 125 °C and costs margin everywhere.
+
+Results
+~~~~~~~
+
+``signoff run signoff/bandgap.toml`` on this drawing (the run before A1 moved to the end of the netlist, below; the ac, loop and a1 rows run without mismatch and do not move with it): psrr 61.8 dB (ff, 125 °C, 1.62 V, code 127) to 75.7 dB, every point met; psrr_1m 90.2 dB or more; loop_margin_load 59.0 to 68.6° and loop_margin_open 58.9 to 68.6°, least at ff, -40 °C, 1.98 V; a1_ring at most 0.004 mV; a1_gain_low and a1_gain_high 62.2 and 62.0 dB; the noise row 20.7 to 42.7 µVrms as before. At fs, 125 °C, 1.62 V and code 127 the rejection is 62.2 dB: 32.9 dB to VREF1, of which |1 + T| is about 27.5 dB and the output stage's own 5.4 dB, and 29.3 dB from VREF1 to VREF.
+
+A1's instance was the first in the bandgap's netlist, so its new devices took the place of the two removed capacitors in the kit's sequence of mismatch draws, and every device of the core drew other samples. With those draws vref_low missed at two of the 40 samples (0.99452 V at sample 10, 0.99483 V at sample 22), where the run before had met it at 0.99516 V. The row has no margin on this core until the curvature compensation, so A1 is now the last instance, in ``bandgap/draft.py``, so that a change inside A1 leaves the core's draws alone. With that order the trim bench gives tc 18.1 to 28.8 ppm/°C (4 over 25), vref_low 0.99538 V and vref_high 1.0009 V over the 40 samples (``signoff sim signoff/bandgap.toml trim --schematic``). The move itself drew the core's samples again, so the 0.99538 V says as little about the margin as the 0.99452 V before it.
+
+Hand comparison
+~~~~~~~~~~~~~~~
+
+The sizing sheet's rejection (design review O4) takes A1 as a dominant pole with a gain-bandwidth product and passes the ripple to VREF1 at unit gain before feedback. With the product brought to the new loop, gm1 / (2π Cc) = 59.5 µS / (2π x 3.4 pF) = 2.78 MHz (2 µA a side in weak inversion, n = 1.3), and A1's gain of 67.0 dB from the a1 bench at tt, 27 °C, 1.62 V, ``analysis.rejection`` gives 73.0, 68.9 and 65.8 dB at codes 0, 64 and 127 there. The ac bench gives 76.7, 72.6 and 70.1 dB (``signoff sim signoff/bandgap.toml ac --corner tt --samples 0 --at temp=27 --at vdd=1.62 --schematic``), 3.7 to 4.3 dB more. The model's loop gain at 1 kHz is 4 to 5 dB above the loop bench's (39.0 against 34.9 dB at mid code), and the output stage rejects the ripple by about 8 dB of its own where the model takes none, which together account for the difference.
+
 Curvature compensation, enable and start-up
 -------------------------------------------
 

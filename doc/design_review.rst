@@ -62,7 +62,7 @@ The state column names the run or test that covers a finding, or says planned.
      - Pfet bypass switches several millimetres wide in n-wells at VDD couple supply ripple into the stacks through the well junctions, about -54 dB at 1 kHz against a limit of 60 dB.
      - No switch well is tied to VDD. The switches are nfets in isolated p-wells, and the change of their on-resistance from 1.62 to 1.98 V times I_PTAT is budgeted (first cut below 100 Ω per stack).
      - The psrr row at every corner.
-     - passing in layout: every switch cell has its body and its deep n-well on pins of their own (BODY, DNW), and in the transmission gates (tg_* cells) the pfet's n-well is the DNW pin, so it can sit on the segment's upper terminal; benches/tgate.sp puts it there; met on the schematic: the single-bit rows (see L3); missed on the schematic: the psrr row (benches/ac.sp) gives 45.7 to 53.5 dB at 1 kHz with A1's plain Miller compensation, every one of the 30 points below 60 dB and the least at code 127, 125 °C and 1.62 V, where A1's output device is short of headroom, and 50.1 to 55.5 dB at mid code (signoff run signoff/bandgap.toml of commit 87075a0); the indirect compensation had given 52.3 to 66.7 dB and 60.2 dB or more at mid code (commit 5794d30) but oscillated; the stacks' wells are not the path that limits it
+     - passing in layout: every switch cell has its body and its deep n-well on pins of their own (BODY, DNW), and in the transmission gates (tg_* cells) the pfet's n-well is the DNW pin, so it can sit on the segment's upper terminal; benches/tgate.sp puts it there; met on the schematic: the single-bit rows (see L3); met on the schematic on the core at 4 µA a leg: the psrr row (benches/ac.sp) gives 61.8 to 75.7 dB at 1 kHz at every point and code 0, 64 and 127 with R_F of 40 MΩ and A1's Miller compensation of 3.4 pF and 259 kΩ (signoff run signoff/bandgap.toml, doc/design_notes.rst, Supply rejection on the core at 4 µA a leg); first core: the psrr row (benches/ac.sp) gives 45.7 to 53.5 dB at 1 kHz with A1's plain Miller compensation, every one of the 30 points below 60 dB and the least at code 127, 125 °C and 1.62 V, where A1's output device is short of headroom, and 50.1 to 55.5 dB at mid code (signoff run signoff/bandgap.toml of commit 87075a0); the indirect compensation had given 52.3 to 66.7 dB and 60.2 dB or more at mid code (commit 5794d30) but oscillated; the stacks' wells are not the path that limits it
    * - B4, CI cannot finish in 60 minutes on 2 cores
      - serious
      - About 300 simulations of the RC-extracted bandgap (40 trim samples, 30 points for each of the ac, noise and op rows, 20 start-up transients and the faults) at 10 to 60 s each take more than an hour on two cores.
@@ -98,7 +98,7 @@ The state column names the run or test that covers a finding, or says planned.
      - Rejection of 60 dB at 1 kHz needs a loop gain of at least 57 dB (crossover near 0.69 MHz). Nodes A and B, driven from 48 and 39 kΩ with about 2.4 pF of gate, add poles at 1.37 and 1.71 MHz, so the crossover stays near 0.3 MHz and with β = 0.051 the rejection is near 53 dB.
      - A1's output stage is compensated with the output gate referenced to VDD. R_F moves to 5 to 10 MΩ (pole at 160 to 320 Hz), which adds about 15 dB at 1 kHz.
      - The hand analysis of β, the poles, the margin and the 1 kHz rejection in doc/sizing.rst (tests/test_analysis.py::test_crossover_and_margin_against_one_pole_loop and ::test_rejection_against_hand_value), compared with the ac bench at one point, and the psrr row at every corner.
-     - first cut: both tests pass in make pytest, and doc/sizing.rst (make sizing) puts the sense-node poles at 0.38 to 2.3 MHz with 5.84 pF of gate, leaves 60° at the worst code with A1 at 2.84 MHz and estimates 58.1 to 65.6 dB at 1 kHz with plain Miller compensation, below 60 dB at code 127; built: A1 (bandgap/a1.sch) takes its compensation from OUT into the inner node of its split-length load, so no capacitor ties the output device's gate to VREF1; benches/a1.sp (signoff sim signoff/bandgap.toml a1) finds 11.2 pF of gate on each input device, nearly twice the sheet's 5.84 pF; built: A1 takes 6.80 pF in series with 60 kΩ (res_w069_rz) from OUT into the load's inner node, chosen on probe decks against the sense-node poles of 11.2 pF of gate; the loop_margin_load and loop_margin_open rows (benches/loop.sp, Tian's method on build/bandgap/bandgap_loop.spice, signoff sim signoff/bandgap.toml loop --corner tt,ss,ff,sf,fs --schematic) give 43.8 to 59.6°, 29 of 30 points at 45° or more, the least at sf, -40 °C, 1.98 V; compared: the ac bench gives 68.1, 63.9 and 62.6 dB at 1 kHz at tt, 27 °C, 1.8 V against the sheet's 65.6, 61.4 and 58.1 dB; missed: the psrr row, 52.3 dB at worst (see B3); found unstable: A1's own loop through that compensation oscillates at the light load of VREF1 (a 50 fC kick into VREF1 at tt, 27 °C, 1.62 V grew into a swing of 1.02 to 1.47 V), which the loop bench's margin could not show because its cut keeps that loop closed (doc/design_notes.rst, A1's own loop); built: A1 now takes 10.2 pF of plain Miller compensation from OUT into its output device's gate, and the new a1_ring row (benches/a1.sp, a kick with the feedback open above DC) holds its settling; the loop rows give 54.1 to 63.2° at all 30 points and the psrr row falls to 45.7 to 53.6 dB, missed at every point (signoff sim signoff/bandgap.toml loop and ac --schematic)
+     - first cut: both tests pass in make pytest, and doc/sizing.rst (make sizing) puts the sense-node poles at 0.38 to 2.3 MHz with 5.84 pF of gate, leaves 60° at the worst code with A1 at 2.84 MHz and estimates 58.1 to 65.6 dB at 1 kHz with plain Miller compensation, below 60 dB at code 127; built: A1 (bandgap/a1.sch) takes its compensation from OUT into the inner node of its split-length load, so no capacitor ties the output device's gate to VREF1; benches/a1.sp (signoff sim signoff/bandgap.toml a1) finds 11.2 pF of gate on each input device, nearly twice the sheet's 5.84 pF; built: A1 takes 6.80 pF in series with 60 kΩ (res_w069_rz) from OUT into the load's inner node, chosen on probe decks against the sense-node poles of 11.2 pF of gate; the loop_margin_load and loop_margin_open rows (benches/loop.sp, Tian's method on build/bandgap/bandgap_loop.spice, signoff sim signoff/bandgap.toml loop --corner tt,ss,ff,sf,fs --schematic) give 43.8 to 59.6°, 29 of 30 points at 45° or more, the least at sf, -40 °C, 1.98 V; compared: the ac bench gives 68.1, 63.9 and 62.6 dB at 1 kHz at tt, 27 °C, 1.8 V against the sheet's 65.6, 61.4 and 58.1 dB; missed: the psrr row, 52.3 dB at worst (see B3); found unstable: A1's own loop through that compensation oscillates at the light load of VREF1 (a 50 fC kick into VREF1 at tt, 27 °C, 1.62 V grew into a swing of 1.02 to 1.47 V), which the loop bench's margin could not show because its cut keeps that loop closed (doc/design_notes.rst, A1's own loop); built: A1 now takes 10.2 pF of plain Miller compensation from OUT into its output device's gate, and the new a1_ring row (benches/a1.sp, a kick with the feedback open above DC) holds its settling; the loop rows give 54.1 to 63.2° at all 30 points and the psrr row falls to 45.7 to 53.6 dB, missed at every point (signoff sim signoff/bandgap.toml loop and ac --schematic); on the core at 4 µA a leg: built: A1 takes 3.4 pF with 259 kΩ (four res_w069_rz) in series from OUT into its output devices' gate; met on the schematic: the psrr row gives 61.8 to 75.7 dB at all 30 points and codes 0, 64 and 127, the loop rows 58.9 to 68.6° and a1_ring 0.004 mV (signoff run signoff/bandgap.toml, doc/design_notes.rst, Supply rejection on the core at 4 µA a leg); compared: analysis.rejection with A1's measured gain and gm1 / (2π Cc) gives 73.0, 68.9 and 65.8 dB at tt, 27 °C, 1.62 V against the ac bench's 76.7, 72.6 and 70.1 dB
    * - S1, the R_F bypass may never open
      - serious
      - A stalled delay timer leaves the bypass closed. The startup row still passes, and .noise and .ac start from a DC point with R_F in circuit, while on the chip the filter is only the 92 kΩ tap with 100 pF (about 115 µVrms).
@@ -170,7 +170,7 @@ The state column names the run or test that covers a finding, or says planned.
      - Above the loop's dominant pole the loop gain at 1 kHz is β gm1 / (2π f Cc), and halving every resistor leaves β unchanged, so the doubled sense-node poles add nothing unless Cc is cut; R_F of 5,400 µm is 30.9 MΩ, so the worst point comes to 55.4 dB as drawn or 57.6 dB at 7,000 µm.
      - R_F is drawn at 40 MΩ, Cc is about halved with the output device sized for the new core's 13 µA, and the margins at -40 °C are shown again by the loop rows and a1_ring. The row stays at codes 0, 64 and 127.
      - The psrr row at all 30 points and three codes, both loop rows and a1_ring.
-     - built: R_F of 40 MΩ by the card, eight segments of 0.35 x 677.91 µm (res_w035_rf40; the card gives 7.37 kΩ per µm at this width, so 7,000 µm would be 51.6 MΩ); missed on the schematic: the psrr row gives 55.0 to 62.9 dB, 17 of 30 points below 60 dB (signoff run signoff/bandgap.toml, doc/design_notes.rst, Core at 4 µA a leg); met: both loop rows (61.6 to 67.5°) and a1_ring (0.001 mV); planned: Cc and the output stage (the next step)
+     - built: R_F of 40 MΩ by the card, eight segments of 0.35 x 677.91 µm (res_w035_rf40; the card gives 7.37 kΩ per µm at this width, so 7,000 µm would be 51.6 MΩ), which gave 55.0 to 62.9 dB (CI run of 602442f); built: Cc cut to a third, 3.4 pF, with 259 kΩ in series to keep the margins, and A1's output stage two ppair_lvt_w4l4_f4 for the core's current (a third reached 63.3 dB but took A1's gain to 60.5 dB); met on the schematic: the psrr row 61.8 to 75.7 dB at all 30 points and codes 0, 64 and 127, the loop rows 58.9 to 68.6° with -40 °C the least, and a1_ring 0.004 mV (signoff run signoff/bandgap.toml, doc/design_notes.rst, Supply rejection on the core at 4 µA a leg); the 63 dB that the plan aims at is not reached at code 127, 125 °C and 1.62 V
    * - T4, the amplitude taps do not cover the slope-trimmed VREF1
      - moderate
      - T0 and T31 span -1.15 % to +2.17 % about tap 16, so tap 0 reaches 1.000 V only while VREF1 stays below 1.2480 V, and an fs sample that needs five taps below nominal ends at tap 0 with VREF near 1.0057 V.

@@ -568,10 +568,11 @@ def sense_poles(core, code, capacitance=None):
             for node, resistance in sense_resistance(core, code).items()}
 
 
-def loop_gain(core, code, frequency, bandwidth, capacitance=None):
-    """A1 (dominant pole, second pole) times β(f)."""
-    dominant = bandwidth / A1_GAIN
-    amplifier = A1_GAIN / ((1 + 1j * frequency / dominant) * (1 + 1j * frequency / A1_SECOND_POLE))
+def loop_gain(core, code, frequency, bandwidth, capacitance=None, gain=A1_GAIN):
+    """A1 (DC gain, dominant pole, second pole) times β(f)."""
+    gain = float(_positive(gain, "A1's gain"))
+    dominant = bandwidth / gain
+    amplifier = gain / ((1 + 1j * frequency / dominant) * (1 + 1j * frequency / A1_SECOND_POLE))
     return amplifier * feedback_factor(core, code, frequency, capacitance)
 
 
@@ -599,9 +600,10 @@ def bandwidth_for_margin(core, codes=LOOP_CODES, margin=A1_MARGIN, capacitance=N
     return 10 ** brentq(excess, 4.0, 8.5, xtol=1e-9)
 
 
-def rejection(core, code, bandwidth, ratio, frequency=1e3, filter_resistance=FILTER, capacitance=None):
+def rejection(core, code, bandwidth, ratio, frequency=1e3, filter_resistance=FILTER, capacitance=None,
+              gain=A1_GAIN):
     """Supply rejection at VREF in dB when A1 passes the ripple to VREF1 at unit gain before feedback."""
-    loop = abs(1 + loop_gain(core, code, frequency, bandwidth, capacitance))
+    loop = abs(1 + loop_gain(core, code, frequency, bandwidth, capacitance, gain))
     filtered = abs(1 + 2j * math.pi * frequency * filter_resistance * LOAD)
     return {
         "loop": 20 * math.log10(loop),

@@ -364,6 +364,17 @@ def test_rejection_against_hand_value(core):
     assert parts["total"] == pytest.approx(parts["loop"] + parts["filter"] + parts["tap"])
 
 
+def test_rejection_with_a_low_dc_gain(core):
+    # far below the dominant pole the loop gain is A1's DC gain times β
+    beta = a.feedback_factor(core, 64)
+    low = a.rejection(core, 64, 1e9, 0.8, frequency=1.0, capacitance=0.0, gain=100.0)
+    assert low["loop"] == pytest.approx(20 * math.log10(1 + 100.0 * beta), abs=0.01)
+    high = a.rejection(core, 64, 1e9, 0.8, frequency=1.0, capacitance=0.0, gain=1000.0)
+    assert high["loop"] > low["loop"] + 10
+    with pytest.raises(ValueError, match="must be positive"):
+        a.rejection(core, 64, 1e6, 0.8, gain=0.0)
+
+
 # NOISE (B1, O1)
 def test_band_integrals_against_numeric_sums():
     frequencies = np.logspace(1, 5, 200001)
