@@ -317,6 +317,9 @@ def test_bad_check_file(cases, tmp_path, capsys, case, message):
     ("layout_reach_zero.json", "reach 0 must be positive"),
     ("layout_reach_negative.json", "reach -0.6 must be positive"),
     ("layout_max_gap_negative.json", "max_gap -0.001 must not be negative"),
+    ("layout_reach_nan.json", "reach nan must be a finite number"),
+    ("layout_max_gap_infinite.json", "max_gap inf must be a finite number"),
+    ("layout_reach_below_grid.json", "reach 0.0004 um is below the layout's grid of 0.001 um"),
 ])
 def test_refused_shield_entry(cases, tmp_path, capsys, case, message):
     status, out, err = run(capsys, draw_route(tmp_path / "route.gds"), cases / case)

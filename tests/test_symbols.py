@@ -156,6 +156,16 @@ def test_bad_block_schematics_fail(case, message):
         symbols.schematic_pins(ROOT / "tests" / "cases" / case)
 
 
+def test_pins_named_with_a_library_path_are_read(tmp_path):
+    # xschem also places its pins as devices/ipin.sym; such a pin must not drop out of the symbol
+    case = ROOT / "tests" / "cases" / "symbol_block_path_pins.sch"
+    with pytest.raises(symbols.SymbolError, match=r"symbol_block_path_pins.sch:10: the iopin has no lab="):
+        symbols.schematic_pins(case)
+    labelled = tmp_path / "labelled.sch"
+    labelled.write_text(case.read_text().replace("{name=p4}", "{name=p4 lab=VDD}"))
+    assert symbols.schematic_pins(labelled) == [("IN", "in"), ("OUT", "out"), ("VSS", "inout"), ("VDD", "inout")]
+
+
 def test_block_symbol_and_script_fail_on_an_unlabelled_pin(tmp_path, capsys):
     case = ROOT / "tests" / "cases" / "symbol_block_unlabelled.sch"
     with pytest.raises(symbols.SymbolError, match="has no lab="):

@@ -100,7 +100,7 @@ def schematic_pins(path):
     pins = []
     with open(path) as source:
         for number, line in enumerate(source, start=1):
-            placed = re.match(r"C \{(ipin|opin|iopin)\.sym\}", line)
+            placed = re.match(r"C \{(?:[^{}]*/)?(ipin|opin|iopin)\.sym\}", line)
             if not placed:
                 continue
             # refuse a pin without a label rather than leave it out of the symbol

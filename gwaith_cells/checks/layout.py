@@ -52,6 +52,9 @@ def read_check(path):
             raise InputError(f"{path}: {where}: {entry['layer']} is both the signal layer and a plate")
         if not entry["net"]:
             raise InputError(f"{path}: {where}: 'net' is empty")
+        for key in ("reach", "max_gap"):
+            if not math.isfinite(entry[key]):
+                raise InputError(f"{path}: {where}: {key} {entry[key]} must be a finite number")
         if entry["reach"] <= 0:
             raise InputError(f"{path}: {where}: reach {entry['reach']} must be positive")
         if entry["max_gap"] < 0:
@@ -425,6 +428,10 @@ def check_pair(gds, path):
     """Verdict lines for one layout and its check file, as (passed, line) pairs."""
     check = read_check(path)
     layout, cell = read_layout(gds, check["cell"])
+    for index, entry in enumerate(check["shielded"]):
+        if round(entry["reach"] / layout.dbu) < 1:
+            raise InputError(f"{path}: shielded[{index}]: reach {entry['reach']} um is below the layout's grid "
+                             f"of {layout.dbu:g} um")
     needed = {entry["layer"] for entry in check["shielded"]}
     needed |= {plate for entry in check["shielded"] for plate in entry["plates"]}
     if check["guarded"]:
