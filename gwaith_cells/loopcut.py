@@ -35,9 +35,13 @@ def cut(text, top, instance, pin, net, name):
                   if re.match(rf"\.subckt\s+{re.escape(top)}(\s|$)", line, re.I)), None)
     if start is None:
         raise CutError(f"no .subckt {top}")
-    end = next((k for k in range(start + 1, len(lines)) if re.match(r"\.ends(\s|$)", lines[k], re.I)), None)
+    end = next((k for k in range(start + 1, len(lines)) if re.match(r"\.(ends|subckt)(\s|$)", lines[k], re.I)),
+               None)
     if end is None:
         raise CutError(f"{top}: no .ends")
+    if re.match(r"\.subckt", lines[end], re.I):
+        raise CutError(f"{top}: {lines[end].split()[1] if len(lines[end].split()) > 1 else 'a .subckt'} opens "
+                       "before its .ends")
     if net in ports(text, top) or any(net in line.split() for line in lines[start:end]):
         raise CutError(f"{top}: the net {net} is already taken")
     body = []

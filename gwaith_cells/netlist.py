@@ -90,7 +90,10 @@ def dangling_nets(text):
             found += [(block, net) for net, n in sorted(count.items())
                       if n == 1 and net not in ports and re.fullmatch(r"net\d+", net)]
             block = None
-        elif block is not None and head[:1] in ("x", "m", "r", "c", "q", "d"):
+        elif block is None and head[:1] in ("x", "m", "r", "c", "q", "d"):
+            # the schematics are netlisted as subcircuits only, so an instance here would escape the count
+            raise NetlistError(f"an instance outside every .subckt: {line.strip()}")
+        elif head[:1] in ("x", "m", "r", "c", "q", "d"):
             nodes = [word for word in words[1:] if "=" not in word]
             # a subcircuit, MOS or bipolar line ends in its cell or model; R, C and D have two terminals
             nodes = nodes[:-1] if head[:1] in ("x", "m", "q") else nodes[:2]

@@ -55,6 +55,14 @@ def test_a_top_without_ends_is_refused():
         loopcut.cut(".subckt top A\nXA1 A amp\n", "top", "XA1", "OUT", "N", "x")
 
 
+def test_a_top_left_open_before_the_next_subcircuit_is_refused():
+    # top's .ends is missing, so the next subcircuit's .ends must not close it
+    unclosed = NETLIST.replace("+ \n.ends\n.subckt amp", "+ \n.subckt amp", 1)
+    assert unclosed != NETLIST
+    with pytest.raises(loopcut.CutError, match="top: amp opens before its .ends"):
+        loopcut.cut(unclosed, "top", "XA1", "OUT", "A1OUT", "top_loop")
+
+
 def test_the_command_fails_on_a_missing_file(tmp_path, capsys):
     assert loopcut.main([str(tmp_path / "none.spice"), "top", "XA1", "OUT", "N", "x"]) == 1
     assert "error" in capsys.readouterr().err

@@ -110,6 +110,13 @@ def test_a_device_line_counts_its_terminals_only():
     assert netlist.dangling_nets(text) == [("top", "net2"), ("top", "net3")]
 
 
+def test_an_instance_outside_every_subcircuit_fails():
+    text = ".subckt top A\nXU1 A A cell\n.ends\nXU2 net5 A cell\n"
+    with pytest.raises(netlist.NetlistError, match="an instance outside every .subckt: XU2 net5 A cell"):
+        netlist.dangling_nets(text)
+    assert netlist.dangling_nets(".subckt top A\nXU1 A A cell\n.ends\n* XU2 net5 A cell\n.end\n") == []
+
+
 # SUBCIRCUIT NESTING
 # the case of the issue: top is never closed, so the opening of other dropped top's net1, which reaches one pin
 UNCLOSED = ".subckt top A\nXU1 A net1 cell\n.subckt other B\nXU1 B B cell\n.ends\n"
