@@ -1737,7 +1737,7 @@ The fourth row is drawn. A third output device reaches the 63 dB that the plan a
 Results
 ~~~~~~~
 
-``signoff run signoff/bandgap.toml`` on this drawing (the run before A1 moved to the end of the netlist, below; the ac, loop and a1 rows run without mismatch and do not move with it): psrr 61.8 dB (ff, 125 °C, 1.62 V, code 127) to 75.7 dB, every point met; psrr_1m 90.2 dB or more; loop_margin_load 59.0 to 68.6° and loop_margin_open 58.9 to 68.6°, least at ff, -40 °C, 1.98 V; a1_ring at most 0.004 mV; a1_gain_low and a1_gain_high 62.2 and 62.0 dB; the noise row 20.7 to 42.7 µVrms as before. At fs, 125 °C, 1.62 V and code 127 the rejection is 62.2 dB: 32.9 dB to VREF1, of which |1 + T| is about 27.5 dB and the output stage's own 5.4 dB, and 29.3 dB from VREF1 to VREF.
+``signoff run signoff/bandgap.toml`` on this drawing (the run before A1 moved to the end of the netlist, below; the ac, loop and a1 rows run without mismatch and do not move with it, and the CI run of a clean clone of 7f29d05 gives the same figures): psrr 61.8 dB (ff, 125 °C, 1.62 V, code 127) to 75.7 dB, every point met; psrr_1m 90.2 dB or more; loop_margin_load 59.0 to 68.6° and loop_margin_open 58.9 to 68.6°, least at ff, -40 °C, 1.98 V; a1_ring at most 0.004 mV; a1_gain_low and a1_gain_high 62.2 and 62.0 dB; the noise row 20.7 to 42.7 µVrms as before. At fs, 125 °C, 1.62 V and code 127 the rejection is 62.2 dB: 32.9 dB to VREF1, of which |1 + T| is about 27.5 dB and the output stage's own 5.4 dB, and 29.3 dB from VREF1 to VREF.
 
 A1's instance was the first in the bandgap's netlist, so its new devices took the place of the two removed capacitors in the kit's sequence of mismatch draws, and every device of the core drew other samples. With those draws vref_low missed at two of the 40 samples (0.99452 V at sample 10, 0.99483 V at sample 22), where the run before had met it at 0.99516 V. The row has no margin on this core until the curvature compensation, so A1 is now the last instance, in ``bandgap/draft.py``, so that a change inside A1 leaves the core's draws alone. With that order the trim bench gives tc 18.1 to 28.8 ppm/°C (4 over 25), vref_low 0.99538 V and vref_high 1.0009 V over the 40 samples (``signoff sim signoff/bandgap.toml trim --schematic``). The move itself drew the core's samples again, so the 0.99538 V says as little about the margin as the 0.99452 V before it.
 
@@ -1811,8 +1811,12 @@ We time ``.ci/run`` on a clean clone under ``taskset -c 0,1``, with other runs k
      - benches within the time budget (issue 21), with other runs on the six other cores
      - 1848
      - 932 + 745
+   * - 7f29d05
+     - A1's compensation of 3.4 pF and 259 kΩ (issue 22), with other runs on the six other cores
+     - 1941
+     - 981 + 774
 
-On the first core's benches (4d4f924 to 2ce10a7) CI took 1609 to 1920 s on this machine and 2295 s on another, so the machine and the load beside the two cores move it by 40 %. The worst run so far, 2722 s (45.4 min, 3c8932b), holds the 60-minute limit with 15 minutes to spare; its bandgap run took 2554 s, over the budget of 30 minutes, because the new core's netlist solves more slowly and its guess sent the solves at -40 °C into gmin stepping. With the benches of 602442f (Core at 4 µA a leg, Bench time) the bandgap's run takes 1677 s (28.0 min) and CI 1848 s (30.8 min). Held against the 40 % spread, the bandgap's run could reach 39 minutes on the slower machine, so its budget is not yet safe, and the curvature compensation and the extracted netlist will add to it.
+On the first core's benches (4d4f924 to 2ce10a7) CI took 1609 to 1920 s on this machine and 2295 s on another, so the machine and the load beside the two cores move it by 40 %. The worst run so far, 2722 s (45.4 min, 3c8932b), holds the 60-minute limit with 15 minutes to spare; its bandgap run took 2554 s, over the budget of 30 minutes, because the new core's netlist solves more slowly and its guess sent the solves at -40 °C into gmin stepping. With the benches of 602442f (Core at 4 µA a leg, Bench time) the bandgap's run took 1677 s (28.0 min) and CI 1848 s (30.8 min), and with A1's new compensation (7f29d05) 1755 s (29.3 min) and 1941 s (32.4 min). Held against the 40 % spread, the bandgap's run could reach 39 minutes on the slower machine, so its budget is not yet safe, and the curvature compensation and the extracted netlist will add to it.
 
 The bandgap's run of 602442f by bench, from the run folders of the same clone (the time from each run's command file to its log, added over both cores):
 
