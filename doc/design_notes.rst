@@ -1544,7 +1544,7 @@ Sizing
 
 The TC switches carry twice the current, so they are drawn twice as wide (tg_lvt_n100_p400 for bits 6 to 1 and tg_lvt_n100_p480 for bit 0); the gate bench keeps both stack budgets with them (Transmission gate, Gate bench). A1 drives 10.3 µA into the core and the string, against 6.3 µA, and its one output device then sat at a source-gate voltage 105 mV above the first stage's diode side, which set a systematic offset of -0.52 mV that moved by 34 µV from 1.62 to 1.98 V and reached VREF1 19.6 times larger. A second ppair_lvt_w4l4_f4 in parallel (DRIVE2 in ``bandgap/a1.sch``) brings the current density back: in the op bench's deck at tt, 27 °C and code 64 the offset is -0.13 mV and VREF1 moves by 0.10 mV from 1.62 to 1.98 V against 0.50 mV, and the trim bench's line share falls from 0.071 % to 0.024 % at tt without mismatch.
 
-The benches follow the new core: the guess of ``benches/bandgap_drive.inc`` (V_EB2 of 0.6585 V less 1.92 mV/K, I_PTAT of 4 µA, 373.5 Ω a unit, the stack nodes, A1's output gate at the supply less 0.614 V, the 32 taps at 1.3 mV a tap about 1.000 V and R_F's seven inner nodes), and A1's bench levels (Amplifier A1, Bench). An operating point at tt and 1.62 V from that guess gives VREF1 = 1.1058 V at code 0 and 125 °C and 1.3543 V at code 127 and 125 °C, so the working band of 1.05 to 1.4 V stays.
+The benches follow the new core: the guess of ``benches/bandgap_drive.inc`` (V_EB2 of 0.6585 V less 1.92 mV/K, I_PTAT of 4 µA, 373.5 Ω a unit, the stack nodes and R_F's seven inner nodes, with more nodes later, Bench time below), and A1's bench levels (Amplifier A1, Bench). An operating point at tt and 1.62 V from that guess gives VREF1 = 1.1058 V at code 0 and 125 °C and 1.3543 V at code 127 and 125 °C, so the working band of 1.05 to 1.4 V stays.
 
 Trim
 ~~~~
@@ -1649,7 +1649,7 @@ Bench time
 
 The netlist of this core was timed first, in tt sample 1's trim deck from ``signoff sim signoff/bandgap.toml trim --schematic``, three runs on one otherwise idle core with ngspice 45 and the run's ``.spiceinit``, a shell script between the commands writing the clock: loading 1.4 to 1.6 s, a reset 0.56 to 0.64 s, an operating point from a close guess 0.17 to 0.19 s, and the nested sweep's 63 points 10.9 to 12.2 s, 0.17 to 0.19 s a point. A change of the code from 0 to 64 on its sources took 3.6 to 3.9 s, in gmin stepping. Against the first core (Benches above) a point costs about half as much again, and the number of swept points and resets still sets the time.
 
-The guess decides the rest. With the first core's guess carried over, every solve at -40 °C fell into gmin stepping, 1.7 s for one operating point at code 64, and code 127 there took up to 6 s. The guess of ``benches/bandgap_drive.inc`` therefore follows the core in more places: VREF1 and the 32 taps follow the code and the temperature (VREF1 is X plus 2 I_PTAT R4), A1's inner nodes are fitted to solutions at tt and 1.62 V over the three temperatures and codes, the inverters of the trim inputs sit at their logic levels, and the tree's 30 inner nodes at the selected tap. With it the same solve at -40 °C takes 0.16 s, and over the 40 samples a trim deck falls into gmin stepping at most twice, and 12 of them never. The loop bench cuts A1's output from VREF1 onto a node of its own, which had no guess and started at 0 V, so every one of its solves fell into gmin stepping: one operating point took 14.7 s and 2.7 s with a guess there, and the loop bench's 30 runs took 485 s against 1511 s (six runs at a time on six cores, same margins to 0.001°). Option noopiter, which the ac, loop and noise benches set below 0 °C, now moves the time of a run at -40 °C by about 1 s either way.
+The guess decides the rest. With the guess of the step before (the first core's, brought to the new unit and current), every solve at -40 °C fell into gmin stepping, 1.7 s for one operating point at code 64, and code 127 there took up to 6 s. The guess of ``benches/bandgap_drive.inc`` therefore follows the core in more places: VREF1 and the 32 taps follow the code and the temperature (VREF1 is X plus 2 I_PTAT R4), A1's inner nodes are fitted to solutions at tt and 1.62 V over the three temperatures and codes, the inverters of the trim inputs sit at their logic levels, and the tree's 30 inner nodes at the selected tap. With it the same solve at -40 °C takes 0.16 s, and over the 40 samples a trim deck falls into gmin stepping at most twice, and 12 of them never. The loop bench cuts A1's output from VREF1 onto a node of its own, which had no guess and started at 0 V, so every one of its solves fell into gmin stepping: one operating point took 14.7 s and 2.7 s with a guess there, and the loop bench's 30 runs took 485 s against 1511 s (six runs at a time on six cores, same margins to 0.001°). Option noopiter, which the ac, loop and noise benches set below 0 °C, now moves the time of a run at -40 °C by about 1 s either way.
 
 The trim bench's deck of tt sample 1 takes 18.7 to 19.4 s on one core: loading 1.5 s, the slope search 3.3 to 3.6 s, the tap and the trimmed operating point 1.6 to 1.9 s, and the reset and nested sweep 11.7 to 12.2 s. The sweep keeps its 63 points, which the box TC of the rows is taken from; a sweep of the upper half from a guess at 87 °C saved 1.1 s of its 6.3 s and costs a reset of 0.6 s, so it was not kept.
 
@@ -1737,7 +1737,7 @@ The fourth row is drawn. A third output device reaches the 63 dB that the plan a
 Results
 ~~~~~~~
 
-``signoff run signoff/bandgap.toml`` on this drawing (the run before A1 moved to the end of the netlist, below; the ac, loop and a1 rows run without mismatch and do not move with it, and the CI run of a clean clone of 7f29d05 gives the same figures): psrr 61.8 dB (ff, 125 °C, 1.62 V, code 127) to 75.7 dB, every point met; psrr_1m 90.2 dB or more; loop_margin_load 59.0 to 68.6° and loop_margin_open 58.9 to 68.6°, least at ff, -40 °C, 1.98 V; a1_ring at most 0.004 mV; a1_gain_low and a1_gain_high 62.2 and 62.0 dB; the noise row 20.7 to 42.7 µVrms as before. At fs, 125 °C, 1.62 V and code 127 the rejection is 62.2 dB: 32.9 dB to VREF1, of which |1 + T| is about 27.5 dB and the output stage's own 5.4 dB, and 29.3 dB from VREF1 to VREF.
+``signoff run signoff/bandgap.toml`` on this drawing (the run before A1 moved to the end of the netlist, below; the ac and loop rows run without mismatch and the a1 rows on A1's own netlist, so none of them moves with it, and the CI run of a clean clone of 7f29d05 gives the same figures): psrr 61.8 dB (ff, 125 °C, 1.62 V, code 127) to 75.7 dB, every point met; psrr_1m 90.2 dB or more; loop_margin_load 59.0 to 68.6° and loop_margin_open 58.9 to 68.6°, least at ff, -40 °C, 1.98 V; a1_ring at most 0.004 mV; a1_gain_low and a1_gain_high 62.2 and 62.0 dB; the noise row 20.7 to 42.7 µVrms as before. At fs, 125 °C, 1.62 V and code 127 the rejection is 62.2 dB: 32.9 dB to VREF1, of which |1 + T| is about 27.5 dB and the output stage's own 5.4 dB, and 29.3 dB from VREF1 to VREF.
 
 A1's instance was the first in the bandgap's netlist, so its new devices took the place of the two removed capacitors in the kit's sequence of mismatch draws, and every device of the core drew other samples. With those draws vref_low missed at two of the 40 samples (0.99452 V at sample 10, 0.99483 V at sample 22), where the run before had met it at 0.99516 V. The row has no margin on this core until the curvature compensation, so A1 is now the last instance, in ``bandgap/draft.py``, so that a change inside A1 leaves the core's draws alone. With that order the trim bench gives tc 18.1 to 28.8 ppm/°C (4 over 25), vref_low 0.99538 V and vref_high 1.0009 V over the 40 samples (``signoff sim signoff/bandgap.toml trim --schematic``). The move itself drew the core's samples again, so the 0.99538 V says as little about the margin as the 0.99452 V before it.
 

@@ -176,4 +176,4 @@ The state column names the run or test that covers a finding, or says planned.
      - T0 and T31 span -1.15 % to +2.17 % about tap 16, so tap 0 reaches 1.000 V only while VREF1 stays below 1.2480 V, and an fs sample that needs five taps below nominal ends at tap 0 with VREF near 1.0057 V.
      - The string's ends are sized from the segment as drawn so that tap 16 gives 1.000 V at the zero-TC VREF1 with a step near 0.13 % and the taps spanning ±2 %.
      - The amp_code that the trim bench prints, near 16 at tt without mismatch, and the vref rows over 40 samples.
-     - passing: res_w069_ends_4u puts tap 16 at 1.000 V for VREF1 = 1.2409 V with the segment at its card value of 577 Ω, 0.13 % a tap and the taps at -2.08 % to +1.95 % (doc/sizing.rst); measured on the schematic: amp_code 16 at tt without mismatch and 9 to 22 over the 40 samples with the slope search; met: vref_low 0.99516 V and vref_high 1.0010 V over 40 samples with the slope search (doc/design_notes.rst, Core at 4 µA a leg)
+     - passing: res_w069_ends_4u puts tap 16 at 1.000 V for VREF1 = 1.2409 V with the segment at its card value of 577 Ω, 0.13 % a tap and the taps at -2.08 % to +1.95 % (doc/sizing.rst); measured on the schematic: amp_code 16 at tt without mismatch and 9 to 22 over the 40 samples with the slope search (CI run of 3c8932b); met: vref_low 0.99516 V and vref_high 1.0010 V over 40 samples with the slope search (doc/design_notes.rst, Core at 4 µA a leg)
