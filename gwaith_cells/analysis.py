@@ -658,16 +658,24 @@ def flicker_in_band(coefficient, pole, band=NOISE_BAND):
     return coefficient * (primitive(high) - primitive(low))
 
 
+def _branch_gain(core, code, first, second, resistance):
+    """V(A) - V(B) for one volt in series in a branch of the leg network, as a Norton pair of currents."""
+    nodes = _solve(core, code, 0.0, 0.0, {first: 1 / resistance, second: -1 / resistance})
+    return abs(nodes["A"] - nodes["B"])
+
+
+def _filter_pole(string, filter_resistance):
+    """R_F with the tap and the tree in series, into the 100 pF load."""
+    return 1 / (2 * math.pi * (filter_resistance + string.thevenin(TAP) + TREE_DEPTH * GATE_ON) * LOAD)
+
+
 def input_noise(core, code, temperature=ROOM):
     """White noise densities at A1's input (V²/Hz) by source, and A1's flicker coefficient (V²)."""
     t = float(kelvin(temperature))
     vt = K_OVER_Q * t
     sources = {}
     for name, first, second, resistance, per_kelvin in _network(core, code):
-        # unit series voltage in the branch, as a Norton pair of currents
-        nodes = _solve(core, code, 0.0, 0.0, {first: 1 / resistance, second: -1 / resistance})
-        gain = abs(nodes["A"] - nodes["B"])
-        sources[name] = gain ** 2 * BOLTZMANN * t * per_kelvin
+        sources[name] = _branch_gain(core, code, first, second, resistance) ** 2 * BOLTZMANN * t * per_kelvin
 
     point = operating_point(core, np.array([float(temperature)]), code)
     compensation = 2 * 2 * CHARGE * float(point.i1[0] + point.i2[0])     # mirror doubles its input's shot noise
@@ -688,7 +696,7 @@ def output_noise(core, code, string, vref1, temperature=ROOM, filter_resistance=
     beta = feedback_factor(core, code)
     ratio = string.ratio(TAP)
     source = string.thevenin(TAP) + TREE_DEPTH * GATE_ON
-    pole = 1 / (2 * math.pi * (filter_resistance + source) * LOAD)
+    pole = _filter_pole(string, filter_resistance)
     white, flicker = input_noise(core, code, temperature)
     gain = (ratio / beta) ** 2
 
@@ -708,15 +716,13 @@ def body_noise(core, code, string, temperature=ROOM, filter_resistance=FILTER, b
     r_temp = float(core.r_temp(code))
     resistive = {"R4": core.r4, "Ra": core.r_leg, "Rb": core.r_leg, "R_TEMP_A, R3, Q1": r_temp + core.r3,
                  "R_TEMP_B, Q2": r_temp}
-    beta = feedback_factor(core, code)
-    ratio = string.ratio(TAP)
+    gain = (string.ratio(TAP) / feedback_factor(core, code)) ** 2
     source = string.thevenin(TAP) + TREE_DEPTH * GATE_ON
-    pole = 1 / (2 * math.pi * (filter_resistance + source) * LOAD)
+    pole = _filter_pole(string, filter_resistance)
     power = {}
     for name, first, second, resistance, _ in _network(core, code):
-        nodes = _solve(core, code, 0.0, 0.0, {first: 1 / resistance, second: -1 / resistance})
-        density = abs(nodes["A"] - nodes["B"]) ** 2 * 4 * BOLTZMANN * t * resistive[name]
-        power[name] = white_in_band(density * (ratio / beta) ** 2, pole, band)
+        density = _branch_gain(core, code, first, second, resistance) ** 2 * 4 * BOLTZMANN * t * resistive[name]
+        power[name] = white_in_band(density * gain, pole, band)
     power["tap string and tree"] = white_in_band(4 * BOLTZMANN * t * source, pole, band)
     power["R_F"] = white_in_band(4 * BOLTZMANN * t * filter_resistance, pole, band)
     result = {name: 1e6 * math.sqrt(value) for name, value in power.items()}

@@ -430,6 +430,28 @@ def test_filter_resistor_noise_is_near_kt_over_c(core):
     assert 0.9 * 1e6 * math.sqrt(kt_over_c) < result["R_F"] < 1e6 * math.sqrt(kt_over_c)
 
 
+def test_body_noise_against_output_noise_and_hand_values(core):
+    string = a.design_string(1.2409)
+    bodies = a.body_noise(core, 64, string, -40.0)
+    noise, _ = a.output_noise(core, 64, string, 1.2409, -40.0)
+    # the pure resistors and R_F are the same sources in both; the legs here leave out the emitters
+    for name in ("R4", "Ra", "Rb", "R_F", "tap string and tree"):
+        assert bodies[name] == pytest.approx(noise[name], rel=1e-9)
+    assert bodies["R_TEMP_B, Q2"] < noise["R_TEMP_B, Q2"]
+    parts = [value for name, value in bodies.items() if name != "total"]
+    assert bodies["total"] == pytest.approx(math.sqrt(sum(value ** 2 for value in parts)))
+    # thermal noise scales with the square root of absolute temperature, and the plain-resistor copy of the
+    # noise bench gave 5.81 uVrms at -40 C (design notes, Core at 4 uA a leg)
+    hot = a.body_noise(core, 64, string, 125.0)
+    assert hot["total"] / bodies["total"] == pytest.approx(math.sqrt(398.15 / 233.15))
+    assert bodies["total"] == pytest.approx(5.81, abs=0.05)
+
+
+def test_body_noise_refuses_a_temperature_below_absolute_zero(core):
+    with pytest.raises(ValueError, match="absolute zero"):
+        a.body_noise(core, 64, a.design_string(1.2409), -300.0)
+
+
 def test_pair_noise_against_hand_value(core):
     # weak inversion: 2 q I / gm² per device, gm = I / (n VT), two devices
     side = 1e-6
