@@ -6,7 +6,7 @@ drawing is only a placement. Run from the project's root with the library symbol
 
     .venv/bin/python bandgap/draft.py
 
-It writes tcbit, tcbit_top, stack, mux2 to mux32, tree and bandgap (.sch, and .sym beside each). a1.sch is
+It writes tcbit, tcbit_top, stack, mux2 to mux32, tree, comp and bandgap (.sch, and .sym beside each). a1.sch is
 not written here. Change a block here, not in its .sch.
 """
 import os
@@ -142,6 +142,42 @@ def tree():
     save("tree", out)
 
 
+def pfet_pair(name, x, y, drains, gates, source="VDD", well=None, symbol="ppair_lvt_w4l4_f4"):
+    return instance(name, symbol, x, y, {"DA": drains[0], "DB": drains[1], "GA": gates[0], "GB": gates[1],
+                                         "S": source, "NW": source if well is None else well})
+
+
+def comp():
+    spec = [("ipin", "VREF1"), ("ipin", "EN"), ("opin", "I1"), ("opin", "I2"), ("opin", "G7F"),
+            ("iopin", "VDD"), ("iopin", "VSS")]
+    out = header("Curvature compensation: Q3 and R5 carry Is, A2 holds R5's top at VREF1 through MP7, and "
+                 "the steering pairs deliver I1 (hot) and I2 (cold) from tails of a tenth of Is")
+    out += ports(spec)
+    out += instance("Q3", "pnp_e340", 0, 0, {"E1": "E3", "E8": "VSS", "B": "VSS", "VSS": "VSS"})
+    out += instance("R5", "res_w035_r5", 300, 0, {"A0": "S5", "B0": "E3", "VSS": "VSS"})
+    out += instance("DIV", "res_w035_div", 600, 0,
+                    {"A0": "VREF1", "B0": "VE", "A1": "VE", "B1": "VC", "A2": "VC", "B2": "VSS", "VSS": "VSS"})
+
+    # A2 with Miller compensation around MP7
+    out += instance("RA2", "res_w035_rf", 0, 300, {"A0": "EN", "B0": "N2", "VSS": "VSS"})
+    out += instance("A2TAIL", "nmir_w2l1_1x1", 300, 300, {"IN": "N2", "OUT1": "T2", "VSS": "VSS"})
+    out += instance("A2PAIR", "npair_w1l05_f4", 600, 300,
+                    {"DA": "L2", "DB": "G7", "GA": "S5", "GB": "VREF1", "S": "T2", "VSS": "VSS"})
+    out += instance("A2LOAD", "pmir_w4l1_1x1", 900, 300, {"IN": "L2", "OUT1": "G7", "VDD": "VDD"})
+    out += instance("CA2", "mim_w20_2x2", 1200, 300, {"TOP": "G7", "BOT": "S5"})
+    # R5's top never rises a threshold above VREF1, where A2's inputs would both leave their range
+    out += instance("CLAMP", "nsw_w2_f2", 1500, 300, {"D": "S5", "G": "S5", "S": "VREF1", "BODY": "VREF1", "DNW": "VDD"})
+
+    # MP7 is ten units; MP5 and MP6 are one unit each behind the low-pass that G7F also carries out
+    for k in range(5):
+        out += pfet_pair(f"MP7{k + 1}", 300 * k, 600, ("S5", "S5"), ("G7", "G7"))
+    out += instance("RLP", "res_w035_rb", 0, 900, {"A0": "G7", "B0": "G7F", "VSS": "VSS"})
+    out += pfet_pair("MP56", 300, 900, ("TS1", "TS2"), ("G7F", "G7F"))
+    out += pfet_pair("PAIR1", 600, 900, ("I1", "VSS"), ("E3", "VC"), source="TS1", symbol="ppair_lvt_w4l1_f8")
+    out += pfet_pair("PAIR2", 900, 900, ("I2", "VSS"), ("VE", "E3"), source="TS2", symbol="ppair_lvt_w4l1_f8")
+    save("comp", out)
+
+
 def bandgap():
     spec = [("iopin", "VDD"), ("iopin", "VSS"), ("opin", "VREF"), ("opin", "VREF1")] + \
            [("ipin", f"TRIM_TC{k}") for k in range(7)] + [("ipin", f"TRIM_AMP{k}") for k in range(5)] + [("ipin", "IB")]
@@ -183,6 +219,7 @@ def main():
     for n in (2, 4, 8, 16, 32):
         mux(n)
     tree()
+    comp()
     bandgap()
 
 

@@ -1749,7 +1749,77 @@ The sizing sheet's rejection (design review O4) takes A1 as a dominant pole with
 Curvature compensation, enable and start-up
 -------------------------------------------
 
-The curvature compensation (Q3, R5, A2, the steering pairs and the sink into X) and the enable and start-up block are drawn on the branch issue14-wip, with their benches and figures in that branch's design notes. They are not on main, because with them the benches cost about three times main's simulation time, which this CI budget cannot take. signoff runs ngspice with ``ngbehavior=hsa``, in which a DC sweep solves each point afresh from the nodesets instead of from the point before, and the compensated core needs nodesets within about 20 °C of each point and for its own supply. The branch's trim bench therefore resets for every three points, 88 s a sample against 12 s on main. On the branch the compensation gives 4.65 to 32.3 ppm/°C over 40 samples at tt (signoff run of 361356f; main 18.3 to 30.9). A1's bias, taken from copies of Is, needs a low-pass on their gate to keep A2's loop out of A1's: the loop rows give 43.6 to 66.8° with it (96193d3) and 0 to 58.1° without (4e7430c). With a second copy of the injector's current added to A2's tail while the injector is on (d30906c), every point of the startup row settles, in 62.2 to 141.6 µs, 14 of 20 within 100 µs, and the loop rows give 43.6 to 65.0° at 28 points, with a solve at code 127 that lands outside the supply at the other two.
+An earlier session's notes place a drawing of the compensation and of the start-up on a branch issue14-wip, with figures on the first core. That branch is not in this checkout, so the block was drawn again for the core at 4 µA a leg. It stands on main as a block of its own (bandgap/comp.sch, written by bandgap/draft.py) with a bench, and is not yet placed in the bandgap. Enable and start-up are not on main.
+
+Compensation block
+~~~~~~~~~~~~~~~~~~
+
+Q3 is the centre unit of a tenth pnp_e340 (its eight outer emitters on ground), R5 runs from R5's top to Q3, and A2 (an npair_w1l05_f4 pair on a pmir_w4l1_1x1 load, its tail from a 12.9 MΩ res_w035_rf into an nmir_w2l1_1x1) holds R5's top at VREF1 through MP7. The divider R1, R2 and R7 (res_w035_div) sets VE and VC, and the two ppair_lvt_w4l1_f8 pairs, each with its n-well on its own source, deliver I1 and I2 on pins of their own, where the bandgap's sink mirror will take them.
+
+The first drawing followed the sizing sheet of the time, Is near 160 nA through 3.71 MΩ. R5's top is then a node of about 3.9 MΩ, and A2's loop through MP7 did not settle: in a transient from power-up of a trial netlist with the block in the bandgap, R5's top wandered 0.1 V about VREF1 for 200 µs. Is is therefore ten times larger. MP7 is ten units of the Is mirror (five ppair_lvt_w4l4_f4), MP5 and MP6 are one unit each behind a 0.4 MΩ low-pass, and R5 is 299 kΩ (801 units in the hand analysis, ``analysis.TAIL_RATIO``, doc/sizing.rst). A2 carries 3.3 pF of Miller compensation (mim_w20_2x2) from MP7's gate to R5's top. With a 0.4 MΩ bias resistor A2's load sat 1.13 V below VDD at -40 °C and 1.62 V and lost R5's top by 181 mV at tt; with 12.9 MΩ the error is 5 to 10 mV.
+
+The steering bench (benches/steering.sp) holds VREF1 at 1.2409 V, the zero-TC value on the schematic, and both outputs at 0.35 V, and sweeps -40 to 125 °C at 1.62 V. ``signoff sim signoff/bandgap.toml steering --schematic`` on this commit's block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cold crossing (°C)
+     - hot crossing (°C)
+     - A2's error (mV)
+     - I2 at -40 °C (nA)
+     - I1 at 125 °C (nA)
+   * - tt
+     - -12.7
+     - 88.2
+     - 5.7 to 8.3
+     - 108
+     - 187
+   * - ss
+     - -12.4
+     - 88.4
+     - 4.7 to 6.6
+     - 94
+     - 163
+   * - ff
+     - -13.0
+     - 88.0
+     - 6.8 to 10.5
+     - 127
+     - 218
+   * - sf
+     - -13.3
+     - 87.3
+     - 5.0 to 376
+     - 5327
+     - 189
+   * - fs
+     - -12.2
+     - 88.6
+     - 6.5 to 7.8
+     - 108
+     - 182
+
+The hand analysis with VREF1 held the same way (``analysis.held_crossings``, Eq. 4 with V_EB3 from the card's Gummel-Poon terms) puts the crossings at 88.17 °C and -12.75 °C, within 0.1 °C of the bench at tt (tests/test_analysis.py::test_held_crossings_against_the_steering_bench).
+
+At sf from -40 to -30 °C the sweep holds R5's top near VDD, 376 mV above VREF1, with MP7 fully on and I2 at 5.3 µA. Both of A2's inputs then lie above its range and neither device of its pair can raise MP7's gate, so the state holds itself. The nfet diode from R5's top to VREF1 (nsw_w2_f2) is meant to keep R5's top within a threshold of VREF1, but at sf and -40 °C its threshold is about 0.7 V. This is the headroom of design review L2 in A2 rather than in the steering pairs, and it must be removed before the block goes into the bandgap.
+
+Placing it in the bandgap
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Trial netlists put the block into the bandgap with the sink mirror (nmir_w2l1_1x1) into X; none of them is committed. The operating points that the benches solve then landed in a second state at most points: VREF1 near VDD, MP7's gate low, the steering tails and with them the sink drawing several µA from X, so that the legs starve and A1 drives VREF1 up. A 0.4 MΩ resistor in the sink's output bounds the sink near 2 µA. With it, operating points at tt over -40, 27 and 125 °C and 1.62, 1.8 and 1.98 V, solved in ngspice without signoff's hsa setting, still failed at three of nine points; under signoff (``signoff sim signoff/bandgap.toml op trim --corner tt --samples 0 --schematic`` on the trial netlist) the op bench read VREF 52 and 61 mV away from its tap at two of its six points and 79 µA of supply at a third, and the trim bench's first solve (code 0, -40 °C) landed at 1.78 V, outside the working state. The compensation therefore stays out of the bandgap, and the tc row stays missed on the core without it.
+
+Start-up trials
+~~~~~~~~~~~~~~~
+
+The same trial netlists carried DIS (nfet pull-downs on VREF1, A1's and A2's bias and the start-up node, pfet pull-ups on the gates of A1's output devices and of the Is mirror), a current-mode injector into the gate of A1's output devices, two RC delays of res_w035_rf and MIM, the tap follower with its T-switch and the two-gate R_F bypass. Each variant was run as a 10 µs ramp from all zero at tt, 27 °C and 1.98 V, 80 to 200 µs long, in ngspice without signoff's hsa setting. One variant settled: the injector released when four copies of Is (then 160 nA) exceeded the current of a 5.7 MΩ bias resistor, a replica of one output device switched onto the output devices' gate while injecting, VREF1 at 1.237 V and VREF at 1.005 V from 60 µs, but with R5's top still wandering (A2 before its Miller compensation). Every later variant, with the corrected A2, cycled with a period of 15 to 35 µs between an overshoot of VREF1 to VDD and a half-started state near 0.5 V, or held a half-started state. Four mechanisms were seen:
+
+- below about 0.8 V on VREF1 A1's input pair leaves its common-mode range, so A1 holds its output device off and only the injector can lift VREF1;
+- A1 captures VREF1 from below with an overshoot, because the sense nodes and Q1's emitters lag VREF1 by about a microsecond while A1 slews the output device's gate;
+- an overshoot near VDD strands R5's top above VREF1 and takes A2 out of its range, which opens the Is mirror and the sink;
+- an injector whose current fades as the sense current grows has a stable state at its own threshold, below the working point.
+
+The startup row, the injector's off current, the supply current with DIS high and the two start-up faults of the specification are therefore not built on main, and their rows stay in signoff/pending. The next attempt must first keep A2 in its range at sf, -40 °C and 1.62 V and bound the sink, so that the compensated core has one operating point, and then bring VREF1 up at a rate that A1's loop can follow (a replica-limited injector current that A1 trims before release was the closest).
 
 CI time
 -------

@@ -87,6 +87,7 @@ LEG_UNITS = 4 * N3                 # Ra and Rb
 CROSSINGS = (90.0, -10.0)          # hot and cold steering crossings, °C
 DIVIDER_CURRENT = 0.5e-6
 ZETA = 1.3                         # subthreshold slope factor of the steering pairs
+TAIL_RATIO = 10                    # MP7 against each steering tail, in units
 PAIR_SOURCE_GATE = 0.50            # V, lvt pfet carrying Is at -40 °C
 STRING_SEGMENTS = 31
 TAP = 16
@@ -304,7 +305,7 @@ def operating_point(core, temperature, code):
         i_s_new = (vref1 - veb3) / core.r5
         if np.any(i_s_new <= 0):
             raise ValueError("VREF1 lies below V_EB3, so R5 carries no compensation current")
-        i1, i2 = steering(i_s_new, veb3, ve_ratio * vref1, vc_ratio * vref1, temperature, core.zeta)
+        i1, i2 = steering(i_s_new / TAIL_RATIO, veb3, ve_ratio * vref1, vc_ratio * vref1, temperature, core.zeta)
         if not core.compensated:
             i1, i2 = 0 * i1, 0 * i2
         new = base + (i1 + i2) * core.r4
@@ -355,6 +356,25 @@ def crossings(core, code=MID_CODE):
         if gap(low, which) * gap(high, which) > 0:
             raise ValueError(f"no {which} crossing between {low} and {high} °C")
         found.append(brentq(gap, low, high, args=(which,), xtol=1e-6))
+    return tuple(found)
+
+
+def held_crossings(core, vref1, span=(-60.0, 160.0)):
+    """Both crossings, hot then cold, with VREF1 held by a source as the steering bench holds it."""
+    vref1 = _real(vref1, "VREF1")
+    ve_ratio, vc_ratio = core.taps()
+    if core.n5 <= 0:
+        raise ValueError(f"R5 of {core.n5} units must be positive")
+
+    def gap(temperature, level):
+        i_s = brentq(lambda i: i - (vref1 - emitter_voltage(i, temperature)) / core.r5, 1e-9, vref1 / core.r5)
+        return float(emitter_voltage(i_s, temperature) - level)
+
+    found = []
+    for level in (vc_ratio * vref1, ve_ratio * vref1):
+        if gap(span[0], level) * gap(span[1], level) > 0:
+            raise ValueError(f"V_EB3 never meets {level:.4f} V between {span[0]:g} and {span[1]:g} °C")
+        found.append(brentq(gap, *span, args=(level,), xtol=1e-6))
     return tuple(found)
 
 
@@ -782,7 +802,7 @@ def supply_currents(core, string, code, temperature=ROOM, scale=1.0):
     currents = {
         "core legs, 2 I_PTAT": 2 * float(point.i_ptat[0]),
         "compensation I1 + I2": float(point.i1[0] + point.i2[0]),
-        "Is in R5 and both steering tails": 3 * float(point.i_s[0]),
+        "Is in R5 and both steering tails": (1 + 2 / TAIL_RATIO) * float(point.i_s[0]),
         "divider R1, R2, R7": vref1 / divider,
         "tap string": vref1 / (string.total * scale),
     }

@@ -84,7 +84,8 @@ def sheet():
         f"ΔS = (k/q) ln 8 R_unit / R3 = {a.slope_step(core.r_unit, core.r3) * 1e6:.2f} µV/K, "
         f"or {a.slope_step(core.r_unit, core.r3) / vref1 * 1e6:.2f} ppm/°C of VREF1. "
         f"R4 is the whole number of units that puts the zero of the fitted slope "
-        f"(-40 to 125 °C) nearest mid code, and R5 is chosen for the least box TC at that code. "
+        f"(-40 to 125 °C) nearest mid code, and R5 is chosen for the least box TC at that code, with each "
+        f"steering tail a 1/{a.TAIL_RATIO} copy of Is. "
         f"The divider puts V_EB3 on VC at {a.CROSSINGS[0]:g} °C and on VE at {a.CROSSINGS[1]:g} °C "
         f"with {a.DIVIDER_CURRENT * 1e6:g} µA. Every resistor is res_xhigh_po, and the segment sizes are "
         "from the kit card's body and end terms at tt; the sets in gwaith_cells/cellsets.toml draw each length "
@@ -135,8 +136,10 @@ def sheet():
     tight = a.least(headroom)
     out += heading("Curvature compensation", "-")
     out += [
-        f"Eq. 4 with these node voltages puts the hot crossing (I1 = Is/2) at {hot:.1f} °C and the cold "
-        f"crossing (I2 = Is/2) at {cold:.1f} °C, with ζ = {core.zeta}.",
+        f"Eq. 4 with these node voltages puts the hot crossing (I1 at half its tail) at {hot:.1f} °C and the "
+        f"cold crossing (I2 at half its tail) at {cold:.1f} °C, with ζ = {core.zeta}. Each tail carries "
+        f"Is/{a.TAIL_RATIO}: MP7 is {a.TAIL_RATIO} units of the mirror and MP5 and MP6 one unit each, so that R5 "
+        "is small enough for A2's loop (see the design notes).",
         "",
     ]
     rows = [[f"{t:g} °C", f"{veb3 * 1e3:.1f}", f"{ve * 1e3:.1f}", f"{vc * 1e3:.1f}", f"{i_s * 1e9:.1f}",
@@ -148,7 +151,7 @@ def sheet():
         f"At -40 °C, 1.62 V and code 127, where VREF1 and both gates are highest, the pairs' common sources "
         f"leave {headroom['pair 1 (V_EB3, VC)'] * 1e3:.0f} mV (pair 1) and "
         f"{headroom['pair 2 (VE, V_EB3)'] * 1e3:.0f} mV (pair 2) to the pfet tails. This takes "
-        f"{a.PAIR_SOURCE_GATE:.2f} V of source-gate voltage for an lvt pfet carrying Is, a first-cut figure that "
+        f"{a.PAIR_SOURCE_GATE:.2f} V of source-gate voltage for an lvt pfet carrying its tail, a first-cut figure that "
         f"the schematic sweep of I1 and I2 at ss must replace. The least, {tight[1] * 1e3:.0f} mV on {tight[0][:6]}, "
         "is what the tail's saturation voltage must fit within.",
         "",

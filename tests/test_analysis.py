@@ -559,3 +559,34 @@ def test_sizing_writes_the_named_file(tmp_path):
     assert sizing.main([str(tmp_path / "sheet.rst")]) == 0
     assert (tmp_path / "sheet.rst").read_text(encoding="utf-8").startswith("First-cut sizing\n")
     assert sizing.main(["one", "two"]) == 2
+
+
+# STEERING WITH VREF1 HELD
+def test_steering_tails_are_a_tenth_of_is(core):
+    point = a.operating_point(core, np.array([125.0]), 64)
+    width = core.zeta * a.thermal_voltage(125.0)
+    expected = point.i_s / a.TAIL_RATIO / (1 + np.exp((point.veb3 - point.vc) / width))
+    assert point.i1 == pytest.approx(expected, rel=1e-9)
+    assert point.i1[0] < point.i_s[0] / a.TAIL_RATIO
+
+
+def test_held_crossings_against_the_steering_bench():
+    # signoff sim signoff/bandgap.toml steering --schematic at tt (this commit's comp block): hot 88.22 °C,
+    # cold -12.67 °C with VREF1 held at 1.2409 V
+    hot, cold = a.held_crossings(a.first_cut(), 1.2409)
+    assert hot == pytest.approx(88.22, abs=0.5)
+    assert cold == pytest.approx(-12.67, abs=0.5)
+
+
+def test_held_crossings_move_with_vref1():
+    # a higher VREF1 lifts VE and VC, which V_EB3 then meets colder
+    low = a.held_crossings(a.first_cut(), 1.20)
+    high = a.held_crossings(a.first_cut(), 1.28)
+    assert high[0] < low[0] and high[1] < low[1]
+
+
+@pytest.mark.parametrize("vref1, message", [(0.75, "never meets"), (float("nan"), "not finite"),
+                                            ("1.24", "not a real number")])
+def test_held_crossings_refuse(vref1, message):
+    with pytest.raises(ValueError, match=message):
+        a.held_crossings(a.first_cut(), vref1)

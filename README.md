@@ -52,7 +52,7 @@ The parameter sets are in `gwaith_cells/cellsets.toml`. The design notes are in 
 | folder | contents |
 |---|---|
 | gwaith_cells/ | rule values, generators, netlist and pin writers, the schematic netlister |
-| bandgap/ | xschem schematics of the bandgap's blocks (A1 so far), netlisted by `make schematics` with the library cells they call |
+| bandgap/ | xschem schematics of the bandgap and its blocks (A1, the TC stacks, the tap tree and the curvature compensation, which is not placed in the bandgap yet), netlisted by `make schematics` with the library cells they call |
 | benches/ | ngspice decks for signoff and characterisation |
 | signoff/ | configurations, the locked limits, pending |
 | doc/ | design notes and the design review table |
