@@ -45,7 +45,7 @@ C {lab_pin.sym} 580 300 0 0 {name=l_A2PAIR_GA lab=S5}
 C {lab_pin.sym} 580 320 0 0 {name=l_A2PAIR_GB lab=VREF1}
 C {lab_pin.sym} 820 380 0 1 {name=l_A2PAIR_S lab=T2}
 C {lab_pin.sym} 780 380 0 1 {name=l_A2PAIR_VSS lab=VSS}
-C {pmir_w4l1_1x1.sym} 900 300 0 0 {name=A2LOAD}
+C {pmir_lvt_w4l1_1x1.sym} 900 300 0 0 {name=A2LOAD}
 C {lab_pin.sym} 880 300 0 0 {name=l_A2LOAD_IN lab=L2}
 C {lab_pin.sym} 1080 300 0 1 {name=l_A2LOAD_OUT1 lab=G7}
 C {lab_pin.sym} 1040 240 0 1 {name=l_A2LOAD_VDD lab=VDD}

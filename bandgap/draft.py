@@ -163,7 +163,7 @@ def comp():
     out += instance("A2TAIL", "nmir_w2l1_1x1", 300, 300, {"IN": "N2", "OUT1": "T2", "VSS": "VSS"})
     out += instance("A2PAIR", "npair_w1l05_f4", 600, 300,
                     {"DA": "L2", "DB": "G7", "GA": "S5", "GB": "VREF1", "S": "T2", "VSS": "VSS"})
-    out += instance("A2LOAD", "pmir_w4l1_1x1", 900, 300, {"IN": "L2", "OUT1": "G7", "VDD": "VDD"})
+    out += instance("A2LOAD", "pmir_lvt_w4l1_1x1", 900, 300, {"IN": "L2", "OUT1": "G7", "VDD": "VDD"})
     out += instance("CA2", "mim_w20_2x2", 1200, 300, {"TOP": "G7", "BOT": "S5"})
     # R5's top never rises a threshold above VREF1, where A2's inputs would both leave their range
     out += instance("CLAMP", "nsw_w2_f2", 1500, 300, {"D": "S5", "G": "S5", "S": "VREF1", "BODY": "VREF1", "DNW": "VDD"})

@@ -26,7 +26,7 @@ The state column names the run or test that covers a finding, or says planned.
      - At -40 °C and 1.62 V a pfet_01v8 pair gated near 0.9 V has its source near 1.5 V, which leaves about 0.1 V for the tail. The tail leaves saturation and I1 and I2 collapse at the cold end, where I2 is needed.
      - The pairs are pfet_01v8_lvt and compare V_EB3, which does not depend on the TC code. The ABBA generator has lvt forms, and A1 has an nfet input pair.
      - The hand analysis of Eq. 4 at -40 °C (tests/test_analysis.py::test_tail_headroom_against_hand_value and ::test_crossings_against_a_temperature_table, and the curvature compensation section of doc/sizing.rst) and the schematic sweep of I1 and I2 at ss 1.62 V.
-     - passing on paper: both tests pass in make pytest, and doc/sizing.rst (make sizing) leaves 397 mV to the tails at -40 °C, 1.62 V and code 127, taking 0.50 V of source-gate voltage for the lvt pairs (first cut); passing: the ABBA generator's lvt form, ppair_lvt_w4l1_f8, is clean in drc, lvs and pex and meets pair_offset in signoff run signoff/primitives.toml; measured on the compensation block (bandgap/comp.sch, not yet in the bandgap): the steering bench (benches/steering.sp, signoff sim signoff/bandgap.toml steering --schematic) at 1.62 V puts the crossings at -12.4 and 88.4 °C at ss and holds R5's top within 5 to 10 mV of VREF1 at tt, ss, ff and fs; missed: at sf from -40 to -30 °C A2's own inputs leave their range and R5's top sits 376 mV above VREF1 (doc/design_notes.rst, Compensation block)
+     - passing on paper: both tests pass in make pytest, and doc/sizing.rst (make sizing) leaves 397 mV to the tails at -40 °C, 1.62 V and code 127, taking 0.50 V of source-gate voltage for the lvt pairs (first cut); passing: the ABBA generator's lvt form, ppair_lvt_w4l1_f8, is clean in drc, lvs and pex and meets pair_offset in signoff run signoff/primitives.toml; measured on the compensation block (bandgap/comp.sch, not yet in the bandgap): the steering bench (benches/steering.sp, signoff sim signoff/bandgap.toml steering --schematic) at 1.62 V puts the crossings at -12.6 and 88.2 °C at ss and holds R5's top within 2.7 to 30 mV of VREF1 at tt, ss, ff and sf; missed: at fs R5's top falls 141 mV below VREF1 at 125 °C (doc/design_notes.rst, Compensation block); with A2's first, standard pfet load its inputs left their range at sf from -40 to -30 °C, which the lvt load removed
    * - L3, PMOS bypass switches of R_TEMP have too little overdrive
      - blocker
      - With the stack between 0.5 and 1.0 V, a pfet switch at its bottom at 125 °C sees about 0.5 V of gate-source voltage against a threshold near 0.5 V. Its on-resistance is many units and the code steps are not monotonic.
@@ -164,7 +164,7 @@ The state column names the run or test that covers a finding, or says planned.
      - Q2 at 0.44 µA a unit puts V_EB2 30.6, 39.4 and 52.4 mV lower at -40, 27 and 125 °C, 132 µV/K steeper, so the zero-TC code moves from 64 to about 92; at code 0 and 125 °C VREF1 falls to 1.047 V, below the benches' working floor, and V(A) to 0.466 V, below A1's bench level. Halving R4 also halves the compensation's weight.
      - The first-cut sizing sheet is run again for the new core first; R4 of about 88 units brings zero slope back to mid code and code 0 at 125 °C back near 1.10 V; A1's bench levels and the working band follow; R5 and the divider are chosen again in the compensation step.
      - The sizing sheet for the new core, the zero-TC code and VREF1 at codes 0 and 127 that the trim and ac benches print, and the a1 rows.
-     - passing: doc/sizing.rst (make sizing) gives R4 = 88 units and the zero of the fitted slope at code 62.7 in the model; measured on the schematic: the trim bench picks code 66 at tt without mismatch (signoff sim signoff/bandgap.toml trim --corner tt --samples 0 --schematic), and VREF1 is 1.1058 V at code 0 and 1.3543 V at code 127 at 125 °C and 1.62 V, inside the working band of 1.05 to 1.4 V; met on the schematic: a1_offset 0.092 mV, a1_gain_low 62.2 dB and a1_gain_high 62.0 dB with A1's bench at the new core's levels (signoff run signoff/bandgap.toml, doc/design_notes.rst, Core at 4 µA a leg); chosen again: R5 of 801 units (299 kΩ) and the divider (2530, 961 and 3107 units) in doc/sizing.rst (make sizing), with each steering tail a tenth of Is so that A2's loop sees a node of about 0.3 MΩ at R5's top, drawn as res_w035_r5 and res_w035_div in the compensation block; compared: analysis.held_crossings gives 88.17 and -12.75 °C against the steering bench's 88.22 and -12.67 °C at tt (tests/test_analysis.py); planned: the block in the bandgap (doc/design_notes.rst, Placing it in the bandgap)
+     - passing: doc/sizing.rst (make sizing) gives R4 = 88 units and the zero of the fitted slope at code 62.7 in the model; measured on the schematic: the trim bench picks code 66 at tt without mismatch (signoff sim signoff/bandgap.toml trim --corner tt --samples 0 --schematic), and VREF1 is 1.1058 V at code 0 and 1.3543 V at code 127 at 125 °C and 1.62 V, inside the working band of 1.05 to 1.4 V; met on the schematic: a1_offset 0.092 mV, a1_gain_low 62.2 dB and a1_gain_high 62.0 dB with A1's bench at the new core's levels (signoff run signoff/bandgap.toml, doc/design_notes.rst, Core at 4 µA a leg); chosen again: R5 of 801 units (299 kΩ) and the divider (2530, 961 and 3107 units) in doc/sizing.rst (make sizing), with each steering tail a tenth of Is so that A2's loop sees a node of about 0.3 MΩ at R5's top, drawn as res_w035_r5 and res_w035_div in the compensation block; compared: analysis.held_crossings gives 88.17 and -12.75 °C against the steering bench's 87.93 and -12.93 °C at tt (tests/test_analysis.py); a trial netlist with the block placed gave 9.66 ppm/°C at tt without mismatch (doc/design_notes.rst, Placing it in the bandgap); planned: the block in the bandgap (doc/design_notes.rst, Placing it in the bandgap)
    * - T3, the supply-rejection levers do not reach 60 dB as written
      - serious
      - Above the loop's dominant pole the loop gain at 1 kHz is β gm1 / (2π f Cc), and halving every resistor leaves β unchanged, so the doubled sense-node poles add nothing unless Cc is cut; R_F of 5,400 µm is 30.9 MΩ, so the worst point comes to 55.4 dB as drawn or 57.6 dB at 7,000 µm.

@@ -571,11 +571,11 @@ def test_steering_tails_are_a_tenth_of_is(core):
 
 
 def test_held_crossings_against_the_steering_bench():
-    # signoff sim signoff/bandgap.toml steering --schematic at tt (this commit's comp block): hot 88.22 °C,
-    # cold -12.67 °C with VREF1 held at 1.2409 V
+    # signoff sim signoff/bandgap.toml steering --schematic at tt (this commit's comp block): hot 87.93 °C,
+    # cold -12.93 °C with VREF1 held at 1.2409 V
     hot, cold = a.held_crossings(a.first_cut(), 1.2409)
-    assert hot == pytest.approx(88.22, abs=0.5)
-    assert cold == pytest.approx(-12.67, abs=0.5)
+    assert hot == pytest.approx(87.93, abs=0.5)
+    assert cold == pytest.approx(-12.93, abs=0.5)
 
 
 def test_held_crossings_move_with_vref1():
