@@ -88,7 +88,7 @@ CROSSINGS = (90.0, -10.0)          # hot and cold steering crossings, °C
 DIVIDER_CURRENT = 0.5e-6
 ZETA = 1.3                         # subthreshold slope factor of the steering pairs
 TAIL_RATIO = 10                    # MP7 against each steering tail, in units
-PAIR_SOURCE_GATE = 0.50            # V, lvt pfet carrying Is at -40 °C
+PAIR_SOURCE_GATE = 0.50            # V, lvt pfet carrying its tail at -40 °C
 STRING_SEGMENTS = 31
 TAP = 16
 TAP_STEP = 0.0013                  # of VREF per tap, half the first plan's (review R1)
@@ -684,9 +684,14 @@ def _branch_gain(core, code, first, second, resistance):
     return abs(nodes["A"] - nodes["B"])
 
 
+def _tap_source(string):
+    """The selected tap's Thevenin resistance with the tree's gates in series."""
+    return string.thevenin(TAP) + TREE_DEPTH * GATE_ON
+
+
 def _filter_pole(string, filter_resistance):
     """R_F with the tap and the tree in series, into the 100 pF load."""
-    return 1 / (2 * math.pi * (filter_resistance + string.thevenin(TAP) + TREE_DEPTH * GATE_ON) * LOAD)
+    return 1 / (2 * math.pi * (filter_resistance + _tap_source(string)) * LOAD)
 
 
 def input_noise(core, code, temperature=ROOM):
@@ -715,7 +720,7 @@ def output_noise(core, code, string, vref1, temperature=ROOM, filter_resistance=
     t = float(kelvin(temperature))
     beta = feedback_factor(core, code)
     ratio = string.ratio(TAP)
-    source = string.thevenin(TAP) + TREE_DEPTH * GATE_ON
+    source = _tap_source(string)
     pole = _filter_pole(string, filter_resistance)
     white, flicker = input_noise(core, code, temperature)
     gain = (ratio / beta) ** 2
@@ -737,7 +742,7 @@ def body_noise(core, code, string, temperature=ROOM, filter_resistance=FILTER, b
     resistive = {"R4": core.r4, "Ra": core.r_leg, "Rb": core.r_leg, "R_TEMP_A, R3, Q1": r_temp + core.r3,
                  "R_TEMP_B, Q2": r_temp}
     gain = (string.ratio(TAP) / feedback_factor(core, code)) ** 2
-    source = string.thevenin(TAP) + TREE_DEPTH * GATE_ON
+    source = _tap_source(string)
     pole = _filter_pole(string, filter_resistance)
     power = {}
     for name, first, second, resistance, _ in _network(core, code):
