@@ -47,7 +47,8 @@ if $broken = 1
   print idd_ua vref_tap_error_mv
 else
   * FIGURES
-  * VREF less tap 16 is the leakage into VREF times R_F. The drop across R3 and the difference of the two
+  * VREF less tap 16 is the current into VREF times R_F; on the cells' schematic netlists, which carry no
+  * diffusion areas, that current holds no junction leakage. The drop across R3 and the difference of the two
   * emitter voltages are printed for the hand comparison with (kT/q) ln 8.
   let idd_ua = -1e6 * i(vsupply)
   let vref_tap_error_mv = 1000 * (v(vref) - v(x_bg.t16))

@@ -140,7 +140,7 @@ The state column names the run or test that covers a finding, or says planned.
      - At ff, 125 °C and 1.98 V the start-up follower's off pfet leaks from VDD into VREF and any pull-down on VREF leaks to ground; through R_F of 10 MΩ, 1 nA moves VREF by 10 mV, and the trim at 27 °C cannot see it.
      - Every leakage into VREF stays below 50 pA at ff, 125 °C and 1.98 V (0.5 mV); the follower reaches VREF through a T-switch held at the tap while off, the R_F bypass gate is small, and VREF has no pull-down of its own.
      - The op bench printing VREF less the selected tap at 125 °C, and the vref rows at 125 °C.
-     - measured on the schematic without the follower, its T-switch and DIS, which are not drawn yet: the vref_tap_error row (benches/op.sp, signoff sim signoff/bandgap.toml op --corner tt,ss,ff,sf,fs --schematic) gives -0.025 to -0.035 mV at its 30 points against ±0.5 mV, with less than 0.1 µV of change from -40 to 125 °C at any corner; VREF has only the small bypass gate (tg_lvt_n2_p6) beside R_F; pending while the bandgap has no layout; planned: the same row with the follower and DIS (issue 14)
+     - measured on the schematic without the follower, its T-switch and DIS, which are not drawn yet: the vref_tap_error row (benches/op.sp, signoff sim signoff/bandgap.toml op --corner tt,ss,ff,sf,fs --schematic) gives -0.146 to -0.106 mV at its 30 points against ±0.5 mV on the core at 4 µA a leg (CI run of 3c8932b); the figure holds no junction leakage, because the cells' schematic netlists carry no diffusion areas: it is the solver's gmin and rshunt through R_F; VREF has only the small bypass gate (tg_lvt_n2_p6) beside R_F; pending while the bandgap has no layout; planned: the same row with the follower and DIS, which are not built yet
    * - R3, matching of the two TC stacks
      - moderate
      - Both stacks take the same code; their common switch resistance adds I_PTAT times its change to VREF1, but their difference enters the ΔV_EB equation and reaches VREF1 times about 11: a 5 % mismatch of 350 Ω of switch resistance that doubles over temperature shifts VREF1 by about 0.4 mV, or 2 ppm/°C.
@@ -176,4 +176,4 @@ The state column names the run or test that covers a finding, or says planned.
      - T0 and T31 span -1.15 % to +2.17 % about tap 16, so tap 0 reaches 1.000 V only while VREF1 stays below 1.2480 V, and an fs sample that needs five taps below nominal ends at tap 0 with VREF near 1.0057 V.
      - The string's ends are sized from the segment as drawn so that tap 16 gives 1.000 V at the zero-TC VREF1 with a step near 0.13 % and the taps spanning ±2 %.
      - The amp_code that the trim bench prints, near 16 at tt without mismatch, and the vref rows over 40 samples.
-     - passing: res_w069_ends_4u puts tap 16 at 1.000 V for VREF1 = 1.2409 V with the segment at its card value of 577 Ω, 0.13 % a tap and the taps at -2.08 % to +1.95 % (doc/sizing.rst); measured on the schematic: amp_code 16 at tt without mismatch and 9 to 22 over the 40 samples with the slope search (CI run of 3c8932b); met: vref_low 0.99516 V and vref_high 1.0010 V over 40 samples with the slope search (doc/design_notes.rst, Core at 4 µA a leg)
+     - passing: res_w069_ends_4u puts tap 16 at 1.000 V for VREF1 = 1.2409 V with the segment at its card value of 577 Ω, 0.13 % a tap and the taps at -2.08 % to +1.95 % (doc/sizing.rst); measured on the schematic: amp_code 16 at tt without mismatch and 9 to 22 over the 40 samples with the slope search (CI run of 3c8932b); met at tt: vref_low 0.99516 V and vref_high 1.0010 V over 40 samples with the slope search (doc/design_notes.rst, Core at 4 µA a leg); vref_low missed at ff, fs and ss
