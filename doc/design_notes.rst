@@ -1186,7 +1186,7 @@ Benches
 
 It prints ``tc_ppm`` (the box TC, the worst of the three supplies), ``vref_min_v`` and ``vref_max_v`` over all 63 points, ``tc_code``, ``amp_code``, ``vref1_zero_tc_v`` and the two slopes of the search, ``slope_code0_uvk`` and ``slope_code127_uvk`` (µV/K on VREF). The zero-TC VREF1 is the 27 °C VREF1 less the span of VREF1 from -40 to 125 °C at 1.8 V times 300.15 K / 165 K: the code moves VREF1 by a PTAT step, so that is the VREF1 at 27 °C of the code that would give equal VREF1 at both ends. For every sample it prints the three parts of the VREF window of finding R1: ``window_residue_pct``, the least VREF of the 1.8 V sweep below the trimmed 27 °C value; ``window_half_step_pct``, half the step between the two taps beside 1.000 V; and ``window_line_pct``, the largest change from 1.62 to 1.98 V at any temperature.
 
-``benches/op.sp`` solves the bandgap with both codes at mid scale (TC 64, tap 16) at the run's temperature and supply and prints ``idd_ua``, ``vref_tap_error_mv`` (VREF less tap 16, which on the cells' schematic netlists holds no junction leakage) and, for the hand comparison, ``vr3_mv`` (V(SA) - V(EA)) and ``dveb_mv`` (V(EB) - V(EA)).
+``benches/op.sp`` solves the bandgap with both codes at mid scale (TC 64, tap 16) at the run's temperature and supply and prints ``idd_ua``, ``vref_tap_error_mv`` (VREF less tap 16, which on the cells' schematic netlists holds no junction leakage, as they carry no diffusion areas) and, for the hand comparison, ``vr3_mv`` (V(SA) - V(EA)) and ``dveb_mv`` (V(EB) - V(EA)).
 
 Both benches fail a run whose core cannot be brought into the working state or whose VREF lies outside 0.9 to 1.1 V (case S3): the trim bench then prints ``tc_ppm`` = 1000, ``vref_min_v`` = 0 and ``vref_max_v`` = 2, and the op bench ``idd_ua`` = 1000 and ``vref_tap_error_mv`` = 1000, which fail every row that reads them. The architecture has these benches void the run; they print failing values instead, because signoff's fault check counts a failed row, while a voided run is only an error there.
 
@@ -1335,7 +1335,7 @@ The window of finding R1 is dominated by the residue: half a tap step is 0.054 %
 
 The zero-TC VREF1 moves with the MOS corner: 1.2353 V at tt, -4.0 mV at sf and +5.2 mV at fs. A trim to tt's target then leaves a linear slope of about 5 mV / 300 K, 14 ppm/°C at fs, which is why fs is the worst corner. A1's systematic offset accounts for most of fs: ``signoff sim signoff/bandgap.toml a1 --corner tt,sf,fs --samples 0 --schematic --at temp=-40,27,125 --at vdd=1.8`` gives -0.195, -0.249, -0.327 mV at tt and -0.203, -0.259, -0.451 mV at fs, 0.12 mV further from the PTAT line at 125 °C, which is about 2 mV at VREF1 (1/β = 18 near code 65) and 4 mV in the zero-TC estimate (times 300.15 / 165). At sf A1 gives -0.194, -0.249, -0.311 mV, close to tt, so the shift there comes from elsewhere, and it was not broken down. A fixed VREF1 target therefore does not remove the whole process spread of VREF1, as finding R1 assumed; curvature compensation and a smaller non-PTAT offset of A1 are what is left to close tc at sf and fs.
 
-The op bench at the 30 points of the supply_current row (``signoff sim signoff/bandgap.toml op --corner tt,ss,ff,sf,fs --schematic``) gives 9.24 µA (ss, -40 °C, 1.62 V) to 15.82 µA (ff, 125 °C, 1.98 V) against 50 µA, without the trim logic's leakage, curvature compensation and start-up, which are not drawn yet. VREF less tap 16 is -0.025 to -0.035 mV at every point, against ±0.5 mV. It scales with the resistor corner (-0.030 mV at tt, -0.034 mV at ss with res high, -0.025 mV at ff with res low) and hardly changes from -40 to 125 °C or with the supply, so it is a current of about 3 pA through R_F's 10 MΩ that does not grow like a junction leakage; the cells' schematic netlists carry no diffusion areas, so no junction leakage is simulated on them. From -40 to 125 °C the figure changes by less than 0.1 µV at every corner, which is below the solver's tolerance on VREF (reltol 1e-5, about 10 µV).
+The op bench at the 30 points of the supply_current row (``signoff sim signoff/bandgap.toml op --corner tt,ss,ff,sf,fs --schematic``) gives 9.24 µA (ss, -40 °C, 1.62 V) to 15.82 µA (ff, 125 °C, 1.98 V) against 50 µA, without the trim logic's leakage, curvature compensation and start-up, which are not drawn yet. VREF less tap 16 is -0.025 to -0.035 mV at every point, against ±0.5 mV. It scales with the resistor corner (-0.030 mV at tt, -0.034 mV at ss with res high, -0.025 mV at ff with res low) and hardly changes from -40 to 125 °C or with the supply, so it is a current of about 3 pA through R_F's 10 MΩ that does not grow like a junction leakage. From -40 to 125 °C the figure changes by less than 0.1 µV at every corner, which is below the solver's tolerance on VREF (reltol 1e-5, about 10 µV).
 
 The single-bit bench at its eight points (``signoff sim signoff/bandgap.toml bits --corner ss,ff --schematic``) meets both rows: slope ratios 0.834 (ff, 125 °C, 1.98 V, bit 0) to 1.052, stack ratios 0.894 (ss, -40 °C, 1.62 V) to 1.006, all of one sign. The smallest bits fall furthest below their weight, where a step of one unit (747 Ω) is compared with the change of the switches' resistance between the two codes. The code step, ``slope_step_uv``, is 4.54 µV/K (ff, 125 °C, 1.62 V) to 4.89 µV/K.
 
@@ -1642,7 +1642,7 @@ Every row at its points on the new core, from ``signoff run signoff/bandgap.toml
      - 61.6 to 67.5
      - 54.1 to 63.2
 
-vref_low is missed at ff, fs and ss on the same samples (``signoff sim signoff/bandgap.toml trim --schematic --corner CORNER``; the rows' 40 samples are run at tt). vref_tap_error is the solver's gmin and rshunt through R_F: the cells' schematic netlists carry no diffusion areas, so the figure holds no junction leakage. The supply current is largest at ff, 125 °C and 1.98 V, where the review's probe gave 23.4 µA. The least rejection rose by 9.3 dB, about what R_F's pole gives at 1 kHz (9.8 dB from 12.9 to 40 MΩ), and the worst point moved from ff to fs at 125 °C and 1.62 V; the psrr row is the next step's.
+vref_low is missed at ff, fs and ss on the same samples (``signoff sim signoff/bandgap.toml trim --schematic --corner CORNER``; the rows' 40 samples are run at tt). vref_tap_error is the solver's gmin and rshunt through R_F. The supply current is largest at ff, 125 °C and 1.98 V, where the review's probe gave 23.4 µA. The least rejection rose by 9.3 dB, about what R_F's pole gives at 1 kHz (9.8 dB from 12.9 to 40 MΩ), and the worst point moved from ff to fs at 125 °C and 1.62 V; the psrr row is the next step's.
 
 Bench time
 ~~~~~~~~~~
